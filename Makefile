@@ -1,0 +1,52 @@
+# bretrim build, tests and sign-off
+SHELL := /bin/bash
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: all setup decoder array test logic pytest trim signoff clean
+
+all: decoder $(BUILD)/bretrim_array.sp
+
+# SET-UP
+# The EDA tools and the kit come with the machine; only the test runner is fetched.
+setup:
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q pytest
+	@for tool in ngspice iverilog vvp yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
+
+# DECODER
+decoder: $(BUILD)/bretrim_decoder.sp
+
+$(BUILD)/bretrim_decoder.sp: rtl/bretrim_decoder.sv scripts/synth_decoder.sh scripts/yosys_json_to_spice.py
+	bash scripts/synth_decoder.sh
+
+# UNIT ARRAY
+# spice/bretrim_array.sp is committed; sign-off compares it with this fresh copy.
+$(BUILD)/bretrim_array.sp: tools/gen_array.py
+	@mkdir -p $(BUILD)
+	$(PYTHON) tools/gen_array.py $@
+
+array:
+	$(PYTHON) tools/gen_array.py spice/bretrim_array.sp
+
+# TESTS
+test: setup all pytest logic
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	bash tests/logic/run_logic.sh $(BUILD)/logic
+
+# PRODUCTION TRIM
+# The tester's steps at 1.8 V and 27 C on the typical transistors.
+trim: setup
+	$(PYTHON) tools/trim.py --process tt --folder $(BUILD)/trim
+
+# SIGN-OFF
+signoff: setup all
+	signoff run signoff/bretrim.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,80 @@
+transient: the whole macro with its gate-level decoder, settling and full scale
+.include ../spice/bretrim.sp
+.include ../build/bretrim_decoder.sp
+.include ../tests/cases/led_model.sp
+.param vdd=1.8 vled=3.6
+
+* TIMELINE
+* The clock rises at every multiple of 100 ns and CODE moves 50 ns before the
+* edge that loads it. Each step is timed from that edge: a rise from rest, a
+* fall, a rise long after the fall, rises one and two clocks after a fall, and
+* a last fall, then full scale.
+.param rise_a=1100n fall_a=1800n rise_b=2500n fall_b=3200n rise_c=3300n
+.param fall_c=4000n rise_d=4200n fall_d=4900n full=5600n stop=6300n
+.csparam rise_a={rise_a} fall_a={fall_a} rise_b={rise_b} fall_b={fall_b} rise_c={rise_c}
+.csparam fall_c={fall_c} rise_d={rise_d} fall_d={fall_d} full={full} stop={stop}
+
+* SUPPLIES AND REFERENCE
+VDD VDD 0 {vdd}
+IREF IREF 0 16u
+RREF IREF 0 20meg
+VLED LEDSUP 0 {vled}
+RLED LEDSUP ANODE 0.2
+XLED ANODE ILED bretrim_led
+
+* TRIM AT ITS DEFAULT CODE 16
+VT0 T0 0 0
+VT4 T4 0 {vdd}
+RT0 T0 TRIM0 1k
+RT1 T0 TRIM1 1k
+RT2 T0 TRIM2 1k
+RT3 T0 TRIM3 1k
+RT4 T4 TRIM4 1k
+
+* CLOCK, RESET AND CODE
+* 1 ns edges through 100 ohm, as from the sensor's digital core.
+VCLK NCLK 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)
+RCLK NCLK CLK 100
+VRST NRST 0 PWL(0 0 130n 0 131n {vdd})
+RRST NRST RST_N 100
+VLOW NLOW 0 PWL(0 0
++ {rise_a-50n} 0 {rise_a-49n} {vdd} {fall_a-50n} {vdd} {fall_a-49n} 0
++ {rise_b-50n} 0 {rise_b-49n} {vdd} {fall_b-50n} {vdd} {fall_b-49n} 0
++ {rise_c-50n} 0 {rise_c-49n} {vdd} {fall_c-50n} {vdd} {fall_c-49n} 0
++ {rise_d-50n} 0 {rise_d-49n} {vdd} {fall_d-50n} {vdd} {fall_d-49n} 0
++ {full-50n} 0 {full-49n} {vdd})
+VHIGH NHIGH 0 PWL(0 0 {full-50n} 0 {full-49n} {vdd})
+RC0 NLOW CODE0 100
+RC1 NLOW CODE1 100
+RC2 NLOW CODE2 100
+RC3 NLOW CODE3 100
+RC4 NLOW CODE4 100
+RC5 NLOW CODE5 100
+RC6 NLOW CODE6 100
+RC7 NLOW CODE7 100
+RC8 NHIGH CODE8 100
+RC9 NHIGH CODE9 100
+
+XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK RST_N
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 ILED bretrim
+
+.save i(vled) i(vdd) v(iled) v(vdd)
+
+.control
+set numdgt=10
+tran 0.2n $&stop 0 1n
+let iled = -i(vled)
+let idd = -i(vdd)
+wrdata transient_wave.txt iled idd v(iled)
+shell rm -f transient_steps.txt
+let rail = v(vdd)[0]
+echo supply $&rail >> transient_steps.txt
+echo rise $&rise_a $&fall_a >> transient_steps.txt
+echo fall $&fall_a $&rise_b >> transient_steps.txt
+echo rise $&rise_b $&fall_b >> transient_steps.txt
+echo rise $&rise_c $&fall_c >> transient_steps.txt
+echo rise $&rise_d $&fall_d >> transient_steps.txt
+echo fall $&fall_d $&full >> transient_steps.txt
+echo full $&full $&stop >> transient_steps.txt
+.endc
+.end

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it
+and saw only the requirements and the plan. They worked concrete cases through it
+by hand and reported faults that they could show. A second reading of the plan
+added two cases (S1, S2). The table keeps the result. A fix that the simulations
+later changed is noted in the fix column and described in doc/failures.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - ff_hot, code 0: a PMOS follower can't hold the mirror input at 0.35 to
+       0.6 V. IN clamps at VSS, each M2 sinks 0.7 to 1.8 mA at code 0, and the
+       first LSB after each handoff reads near 0 LSB.
+     - serious
+     - An input amplifier holds IN at VRI by driving the common gate. M2's drain
+       is held at VRI by a gain-boosted cascode, so M1 and M2 see equal drain
+       voltages.
+     - rows dnl, handoff_step and function_corners at every corner; pin current
+       at code 0 printed by the dnl bench (dnl.iled_code0_ua)
+   * - R2
+     - tt, code 1023: the input loop had 5 to 15 degrees of phase margin, with
+       the gate line's 3 pF pole below crossover.
+     - serious
+     - Miller compensation with the kit's MIM capacitor and poly resistor, sized
+       from the 2 uA pre-bias to 258 uA.
+     - row stability (Tian probe of all twelve loops at codes 0 and 1023);
+       settle_fall at every corner
+   * - R3
+     - ss_cold: pfet_01v8 cascodes would need VCP below VSS, the on switch sits
+       0.9 to 1.1 V up, and the dump OTA's PMOS pair starves its tail.
+     - serious
+     - Cascodes, switches and OTA pairs in pfet_01v8_lvt. The switches' bodies
+       sit on their common source, so the on switch has no body effect.
+     - least PMOS saturation margin printed by the dnl bench
+       (dnl.pmos_margin_min_v) at every corner; row dnl at ss_cold
+   * - R4
+     - every corner, code 1023: a plain L 0.5 um cascode moves full scale 5 to
+       6 % from 0.7 to 3.6 V, and impact ionisation adds about 1.6 %.
+     - serious
+     - Gain-boosted output cascode of L 1 um, its substrate current printed.
+     - row compliance; compliance.mc2_isub_ua at 3.6 V
+   * - R5
+     - ss_cold: the output cascode needs its gate near 1.33 V, within 0.07 V of
+       the rail.
+     - serious
+     - Wide cascode driven by the boost amplifier. Simulation showed that a
+       g5v0d10v5 cascode needs 1.53 V even at 6 mm, so the cascode became the
+       native nfet_05v0_nvt (doc/failures.md). M1 and M2 stay g5v0d10v5.
+     - compliance.mc2_gate_headroom_v at ss_cold; rows compliance and
+       fs_trimmed at ss_cold
+   * - R6
+     - full scale found at 1.8 V and 27 C drifts a few percent at ss_cold with
+       the array cascodes at their knee.
+     - minor
+     - Cascodes kept saturated, and the reference diode built like an array
+       branch with its own cascode at the segment's current density.
+     - row fs_trimmed at every corner
+   * - R7
+     - ss_cold: an LED model that follows the corner temperature sits the pin
+       near 0.85 V, so the 0.7 V case is never run.
+     - minor
+     - The LED junction is held at 27 C by its instance temperature.
+     - transient.pin_fs_v printed at every corner
+   * - R8
+     - settling timed from the falling edge adds the retiming latency.
+     - minor
+     - Settling is timed from the rising edge that loads the retiming register.
+     - rows settle_rise and settle_fall
+   * - R9
+     - a whole sign-off run exceeds 30 minutes once faults rerun their rows at
+       every corner.
+     - minor
+     - Circuit faults aim at short rows, the layout fault at LVS, and the
+       transient bench has a step limit.
+     - bench run times in doc/failures.md
+   * - S1
+     - The real decoder drives the switches only at codes 0, 255 and 1023, so an
+       LSEL bus wired in reverse or two mirror columns swapped between decoder and
+       switch row pass every row.
+     - serious
+     - A bench steps the whole macro with its decoder through codes 1 to 32 and
+       both ends of every segment, and checks each mirror input's and dump
+       node's current against the mapping.
+     - own row function_wiring (wiring.misrouted)
+   * - S2
+     - After 255 to 0 the input amplifier drags the gate line towards VSS. A
+       return to 255 one or two clocks later must first slew it back.
+     - serious
+     - A clamp holds the gate line at a replica of M1 at a fraction of its
+       pre-bias, so the amplifier can't wind up.
+     - own rows settle_rise_one_clock and settle_rise_two_clocks; settle_rise is
+       the slowest of four rises

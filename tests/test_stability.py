@@ -1,0 +1,93 @@
+import cmath
+import math
+import subprocess
+
+import pytest
+
+from tools import stability
+
+FREQUENCY = [10 ** (2 + k / 40) for k in range(320)]
+
+
+def two_pole(gain=1000.0, first=1e3, second=1e6, sign=1):
+    return [sign * gain / ((1 + 1j * f / first) * (1 + 1j * f / second)) for f in FREQUENCY]
+
+
+def analytic_margin(gain=1000.0, first=1e3, second=1e6):
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        value = gain / ((1 + 1j * middle / first) * (1 + 1j * middle / second))
+        low, high = (middle, high) if abs(value) > 1 else (low, middle)
+    return 180 + math.degrees(cmath.phase(value))
+
+
+def test_two_pole_margin_matches_the_formula():
+    assert stability.phase_margin(FREQUENCY, two_pole()) == pytest.approx(analytic_margin(), abs=0.3)
+
+
+def test_second_pole_lower_gives_less_margin():
+    assert stability.phase_margin(FREQUENCY, two_pole(second=2e5)) == pytest.approx(analytic_margin(second=2e5), abs=0.3)
+    assert stability.phase_margin(FREQUENCY, two_pole(second=2e5)) < 30
+
+
+def test_three_poles_past_180_degrees_read_negative():
+    gain = [value / (1 + 1j * f / 3e5) for f, value in zip(FREQUENCY, two_pole(second=3e5))]
+    assert stability.phase_margin(FREQUENCY, gain) < 0
+
+
+def test_positive_feedback_fails():
+    assert stability.phase_margin(FREQUENCY, two_pole(sign=-1)) == -180
+
+
+def test_no_gain_is_an_error():
+    with pytest.raises(stability.StabilityError):
+        stability.phase_margin(FREQUENCY, [0.5 * value / 1000 for value in two_pole()])
+
+
+def test_gain_that_never_falls_is_an_error():
+    with pytest.raises(stability.StabilityError):
+        stability.phase_margin(FREQUENCY[:40], two_pole()[:40])
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("1e3 1 2\n2e3 x 1\n")
+    with pytest.raises(stability.StabilityError):
+        stability.read_loop(path)
+
+
+BLOCK = """.subckt blk VDD VSS IN D
+XA VDD VSS IN D gate amp
+XMS D gate VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5
+.ends blk
+"""
+
+
+def test_probe_cuts_the_named_node(monkeypatch):
+    monkeypatch.setattr(stability, "LOOPS", [("blk", "loop", "XMS", 1, "load")])
+    text = stability.probed_block(BLOCK, "blk")
+    assert ".subckt blk_probe VDD VSS IN D probe_loop_cut gate" in text
+    assert "XMS D probe_loop_cut VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5" in text
+    assert "XA VDD VSS IN D gate amp" in text
+
+
+def test_driver_side_puts_the_cut_second(monkeypatch):
+    monkeypatch.setattr(stability, "LOOPS", [("blk", "loop", "XA", -1, "driver")])
+    text = stability.probed_block(BLOCK, "blk")
+    assert ".subckt blk_probe VDD VSS IN D gate probe_loop_cut" in text
+
+
+def test_missing_instance_fails(monkeypatch):
+    monkeypatch.setattr(stability, "LOOPS", [("blk", "loop", "XNONE", 1, "load")])
+    with pytest.raises(stability.StabilityError):
+        stability.probed_block(BLOCK, "blk")
+
+
+@pytest.mark.parametrize("sign, expected", [(1, analytic_margin()), (-1, -180)])
+def test_tian_probe_in_ngspice(tmp_path, sign, expected):
+    body = (stability.ROOT / "tests/cases/two_pole_loop.sp").read_text().replace("SIGN", str(sign))
+    control = stability.tian_commands("vi", "ii", "pl", "ac1", "loop.txt")
+    (tmp_path / "loop.sp").write_text("* loop\n" + body + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=60)
+    assert stability.phase_margin(*stability.read_loop(tmp_path / "loop.txt")) == pytest.approx(expected, abs=0.5)

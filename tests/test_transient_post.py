@@ -1,0 +1,103 @@
+import math
+
+import pytest
+
+from benches import transient_post as post
+
+TAU = 20e-9
+
+
+def response(edge, start, stop, tau=TAU, until=1e-6, step=1e-9, delay=0.0):
+    time = [n * step for n in range(int(until / step) + 1)]
+    value = [start if t < edge + delay else stop + (start - stop) * math.exp(-(t - edge - delay) / tau) for t in time]
+    return time, value
+
+
+def test_exponential_rise_settles_in_ln100_tau():
+    time, value = response(200e-9, 0.2e-3, 6.6e-3)
+    assert post.settle_time(time, value, 200e-9, 900e-9) == pytest.approx(TAU * math.log(100), rel=0.02)
+
+
+def test_exponential_fall_settles_in_ln100_tau():
+    time, value = response(200e-9, 6.6e-3, 0.2e-3, tau=2 * TAU)
+    assert post.settle_time(time, value, 200e-9, 900e-9) == pytest.approx(2 * TAU * math.log(100), rel=0.02)
+
+
+def test_delay_counts_from_the_edge():
+    time, value = response(200e-9, 0, 1e-3, delay=30e-9)
+    assert post.settle_time(time, value, 200e-9, 900e-9) == pytest.approx(30e-9 + TAU * math.log(100), rel=0.02)
+
+
+def test_unsettled_step_reads_its_whole_window():
+    time, value = response(200e-9, 0, 1e-3, tau=1e-6, until=2e-6)
+    time, value = time, [v + 1e-3 * (t > 800e-9) * (t - 800e-9) / 1e-7 for t, v in zip(time, value)]
+    assert post.settle_time(time, value, 200e-9, 900e-9) == pytest.approx(700e-9, rel=0.01)
+
+
+def test_flat_step_fails():
+    time, value = response(200e-9, 1e-3, 1e-3)
+    with pytest.raises(post.BadInput):
+        post.settle_time(time, value, 200e-9, 900e-9)
+
+
+@pytest.mark.parametrize("taus", [(10e-9, 30e-9), (30e-9, 10e-9)])
+def test_slowest_rise_in_either_order(taus):
+    step = 1e-9
+    time = [n * step for n in range(2001)]
+    led = []
+    for t in time:
+        if t < 300e-9:
+            led.append(0.2e-3)
+        elif t < 1000e-9:
+            led.append(6.6e-3 - 6.4e-3 * math.exp(-(t - 300e-9) / taus[0]))
+        elif t < 1200e-9:
+            led.append(0.2e-3)
+        elif t < 1800e-9:
+            led.append(6.6e-3 - 6.4e-3 * math.exp(-(t - 1200e-9) / taus[1]))
+        else:
+            led.append(25.6e-3)
+    waves = [time, led, [1e-3] * len(time), [0.7] * len(time)]
+    steps = [("rise", 300e-9, 990e-9), ("rise", 1200e-9, 1790e-9), ("full", 1800e-9, 2000e-9)]
+    found = post.figures(waves, steps, 1.8)
+    assert found["settle_rise_ns"] == pytest.approx(30 * math.log(100), rel=0.02)
+    assert found["settle_rise1_ns"] == pytest.approx(taus[0] * 1e9 * math.log(100), rel=0.02)
+
+
+def test_full_scale_error_and_power():
+    time = [n * 1e-9 for n in range(1001)]
+    waves = [time, [25.6e-3 * 1.02 * (t > 100e-9) for t in time], [1.5e-3] * 1001, [0.7] * 1001]
+    found = post.figures(waves, [("rise", 100e-9, 500e-9), ("full", 600e-9, 1000e-9)], 1.8)
+    assert found["fs_error_pct"] == pytest.approx(2.0)
+    assert found["core_power_mw"] == pytest.approx(2.7)
+    assert found["pin_fs_v"] == pytest.approx(0.7)
+
+
+def test_mean_weights_by_time():
+    assert post.mean([0, 1, 3], [0, 1, 1], 0, 3) == pytest.approx(2.5 / 3)
+
+
+def test_window_outside_the_run_fails():
+    with pytest.raises(post.BadInput):
+        post.mean([0, 1], [0, 0], 0, 2)
+
+
+def test_wrdata_columns_are_read():
+    waves = post.read_waves("0 1 0 2 0 3\n1e-9 4 1e-9 5 1e-9 6\n")
+    assert waves == [[0, 1e-9], [1, 4], [2, 5], [3, 6]]
+
+
+@pytest.mark.parametrize("text", ["", "0 1\n", "0 1 0\n1 2 1\n", "0 1\n0 2\n", "0 x\n1 2\n"])
+def test_garbled_waves_fail(text):
+    with pytest.raises(post.BadInput):
+        post.read_waves(text)
+
+
+@pytest.mark.parametrize("text", ["supply 1.8\nrise 1 2\n", "rise 1 2\nfull 3 4\n", "supply 1.8\nrise 2 1\nfull 3 4\n", "supply 1.8\nwobble 1 2\nfull 3 4\n"])
+def test_garbled_steps_fail(text):
+    with pytest.raises(post.BadInput):
+        post.read_steps(text)
+
+
+def test_missing_files_fail(tmp_path, capsys):
+    assert post.main([str(tmp_path)]) == 1
+    assert "settle" not in capsys.readouterr().out

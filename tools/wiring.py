@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+"""Checks, on the whole macro with its gate-level decoder, that every source's current
+reaches the mirror input or dump node that the mapping plans for it.
+
+The codes that tell the wiring apart: each LSB bit alone (1 to 32), and both ends of
+every segment (64k and 64k + 63). Each code is held for two clocks; the last 50 ns
+of the second give the currents of the four mirror input devices and the four dump
+sinks, which are compared with the mapping's units plus each node's 2 uA bias leg.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tools import mapping  # noqa: E402
+
+CODES = [0, 1, 2, 4, 8, 16, 32, 63] + [code for k in range(1, 16) for code in (64 * k, 64 * k + 63)]
+PERIOD = 100e-9
+HOLD = 2  # clocks a code
+START = 300e-9  # after reset
+BIAS_UNITS = 2  # pre-bias or keep-alive leg on every node
+UNIT = 1e-6  # A, IREF / 16 at the default trim
+TOLERANCE_UNITS, TOLERANCE_SHARE = 0.5, 0.03
+WINDOW = 50e-9
+
+# PROBES
+# The device whose drain current is the node's current at DC.
+PROBES = {f"IN{k}": f"@m.xdut.xcore.xom{k}.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]" for k in range(4)}
+PROBES |= {f"D{k}": f"@m.xdut.xcore.xdr{k}.xsink.msky130_fd_pr__nfet_01v8[id]" for k in range(4)}
+
+
+class WiringError(Exception):
+    pass
+
+
+def load_edge(index):
+    """The rising clock edge that loads the index-th code."""
+    return START + index * HOLD * PERIOD
+
+
+def code_waves(vdd):
+    """PWL text for CODE0..CODE9: each code is put on the bus half a clock before its edge."""
+    waves = []
+    for bit in range(10):
+        points, level = [(0.0, 0.0)], 0
+        for index, code in enumerate(CODES):
+            new = code >> bit & 1
+            if new != level:
+                change = load_edge(index) - PERIOD / 2
+                points += [(change, level * vdd), (change + 1e-9, new * vdd)]
+                level = new
+        waves.append("PWL(" + " ".join(f"{time:.4g} {volts:g}" for time, volts in points) + ")")
+    return waves
+
+
+def deck(header, netlist, vdd, vled):
+    stop = load_edge(len(CODES))
+    kit_cells = f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    lines = ["* bretrim wiring", f'.include "{header}"', f'.include "{ROOT}/spice/bretrim.sp"', f'.include "{netlist}"',
+             f'.include "{ROOT}/build/bretrim_decoder.sp"', f'.include "{kit_cells}"', f'.include "{ROOT}/tests/cases/led_model.sp"',
+             f"VDD VDD 0 {vdd}", "IREF IREF 0 16u", "RREF IREF 0 20meg",
+             f"VLED LEDSUP 0 {vled}", "RLED LEDSUP ANODE 0.2", "XLED ANODE ILED bretrim_led",
+             "VT0 NT0 0 0", f"VT4 NT4 0 {vdd}", *(f"RT{bit} NT{0 if bit < 4 else 4} TRIM{bit} 1k" for bit in range(5)),
+             f"VCLK NCLK 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)", "RCLK NCLK CLK 100",
+             f"VRST NRST 0 PWL(0 0 130n 0 131n {vdd})", "RRST NRST RST_N 100"]
+    for bit, wave in enumerate(code_waves(vdd)):
+        lines += [f"VC{bit} NC{bit} 0 {wave}", f"RC{bit} NC{bit} CODE{bit} 100"]
+    lines += ["XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK RST_N " + " ".join(f"CODE{bit}" for bit in range(10)) + " ILED bretrim",
+              ".save " + " ".join(PROBES.values()),
+              ".control", f"tran 0.5n {stop:.4g} 0 2n", "wrdata wiring_wave.txt " + " ".join(PROBES.values()), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_waves(text, columns):
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            words = [float(word) for word in line.split()]
+        except ValueError:
+            raise WiringError(f"wave line {number} is not numbers") from None
+        if len(words) != 2 * columns:
+            raise WiringError(f"wave line {number} has {len(words)} numbers, not {2 * columns}")
+        rows.append([words[0], *words[1::2]])
+    if len(rows) < 2:
+        raise WiringError("no waves")
+    return [list(column) for column in zip(*rows)]
+
+
+def window_mean(time, value, start, stop):
+    picked = [v for t, v in zip(time, value) if start <= t <= stop]
+    if not picked:
+        raise WiringError(f"no samples between {start:g} and {stop:g} s")
+    return sum(picked) / len(picked)
+
+
+def check(waves, codes=CODES):
+    """(misrouted, checked, worst): counts of node currents off the plan, and the worst miss in units."""
+    time, *currents = waves
+    misrouted, checked, worst = 0, 0, 0.0
+    for index, code in enumerate(codes):
+        end = load_edge(index + 1) - 2e-9  # before the next code can move anything
+        planned = mapping.units(code)
+        for node, current in zip(PROBES, currents):
+            measured = abs(window_mean(time, current, end - WINDOW, end)) / UNIT
+            expected = planned[node] + BIAS_UNITS
+            miss = abs(measured - expected)
+            worst = max(worst, miss)
+            checked += 1
+            if miss > TOLERANCE_UNITS + TOLERANCE_SHARE * expected:
+                misrouted += 1
+                print(f"# code {code}: {node} carries {measured:.2f} units, planned {expected}")
+    return misrouted, checked, worst
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, vled = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLED"])
+    except KeyError as missing:
+        print(f"wiring: sign-off sets {missing}; run it as a sign-off bench", file=sys.stderr)
+        return 1
+    (folder / "wiring.sp").write_text(deck(header, netlist, vdd, vled))
+    done = subprocess.run(["ngspice", "-b", "wiring.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
+    (folder / "wiring.log").write_text(done.stdout + done.stderr)
+    try:
+        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|aborted|Timestep too small", done.stdout + done.stderr):
+            raise WiringError(f"ngspice failed, see {folder / 'wiring.log'}")
+        misrouted, checked, worst = check(read_waves((folder / "wiring_wave.txt").read_text(), len(PROBES)))
+    except (OSError, WiringError) as error:
+        print(f"wiring: {error}", file=sys.stderr)
+        return 1
+    print(f"misrouted = {misrouted}")
+    print(f"checked_nodes = {checked}")
+    print(f"worst_miss_units = {worst:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
