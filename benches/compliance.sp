@@ -43,7 +43,7 @@ foreach i 0 1 2 3 4 5
 end
 
 * PIN SWEEP
-dc vpin 0.7 3.6 0.02
+dc vpin 0.7 3.6 0.05
 let pin = -i(vpin)
 meas dc fs_max max pin
 meas dc fs_min min pin
@@ -55,7 +55,7 @@ alter vpin dc = 0.7
 op
 let headroom = $supply - v(xdut.xom0.cascgate)
 foreach k 1 2 3
-  let other = $supply - v(xdut.xom$k.cascgate)
+  let other = $supply - v(xdut.xom{$k}.cascgate)
   if other lt headroom
     let headroom = other
   end
@@ -69,7 +69,7 @@ alter vpin dc = 3.6
 op
 let substrate = 0
 foreach n 01 02 03 04 05 06 07 08 09 10
-  let substrate = substrate + abs(@m.xdut.xom0.xmc2_$n.msky130_fd_pr__nfet_05v0_nvt[isub])
+  let substrate = substrate + abs(@m.xdut.xom0.xmc2_{$n}.msky130_fd_pr__nfet_05v0_nvt[isub])
 end
 let mc2_isub_ua = substrate*1e6
 print mc2_isub_ua

@@ -9,8 +9,8 @@ transient: the whole macro with its gate-level decoder, settling and full scale
 * edge that loads it. Each step is timed from that edge: a rise from rest, a
 * fall, a rise long after the fall, rises one and two clocks after a fall, and
 * a last fall, then full scale.
-.param rise_a=1100n fall_a=1800n rise_b=2500n fall_b=3200n rise_c=3300n
-.param fall_c=4000n rise_d=4200n fall_d=4900n full=5600n stop=6300n
+.param rise_a=500n fall_a=900n rise_b=1300n fall_b=1700n rise_c=1800n
+.param fall_c=2200n rise_d=2400n fall_d=2800n full=3200n stop=3600n
 .csparam rise_a={rise_a} fall_a={fall_a} rise_b={rise_b} fall_b={fall_b} rise_c={rise_c}
 .csparam fall_c={fall_c} rise_d={rise_d} fall_d={fall_d} full={full} stop={stop}
 
@@ -63,9 +63,9 @@ XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK RST_N
 .control
 set numdgt=10
 tran 0.2n $&stop 0 1n
-let iled = -i(vled)
+let led_current = -i(vled)
 let idd = -i(vdd)
-wrdata transient_wave.txt iled idd v(iled)
+wrdata transient_wave.txt led_current idd v(iled)
 shell rm -f transient_steps.txt
 let rail = v(vdd)[0]
 echo supply $&rail >> transient_steps.txt

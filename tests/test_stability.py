@@ -36,6 +36,33 @@ def test_three_poles_past_180_degrees_read_negative():
     assert stability.phase_margin(FREQUENCY, gain) < 0
 
 
+def leading(end_degrees, sign=1):
+    """A loop whose phase moves steadily by end_degrees over the sweep, and whose gain crosses 1 near 1 MHz."""
+    span = math.log10(FREQUENCY[-1] / FREQUENCY[0])
+    phases = [sign * end_degrees * math.log10(f / FREQUENCY[0]) / span for f in FREQUENCY]
+    gain = [1e4 / (1 + f / 1e2) * cmath.exp(1j * math.radians(phase)) for f, phase in zip(FREQUENCY, phases)]
+    crossing = 1e2 * (1e4 - 1)
+    return gain, sign * end_degrees * math.log10(crossing / FREQUENCY[0]) / span
+
+
+def test_rising_phase_past_180_counts_from_180():
+    gain, phase = leading(440)
+    assert phase == pytest.approx(220, abs=1)
+    assert stability.phase_margin(FREQUENCY, gain) == pytest.approx(phase - 180, abs=0.3)
+
+
+def test_rising_phase_short_of_180_reads_negative():
+    gain, phase = leading(300)
+    assert stability.phase_margin(FREQUENCY, gain) == pytest.approx(phase - 180, abs=0.3)
+    assert stability.phase_margin(FREQUENCY, gain) < 0
+
+
+def test_falling_phase_mirrors_the_rising_one():
+    gain, phase = leading(440, sign=-1)
+    assert stability.phase_margin(FREQUENCY, gain) == pytest.approx(180 + phase, abs=0.3)
+    assert stability.phase_margin(FREQUENCY, gain) < 0
+
+
 def test_positive_feedback_fails():
     assert stability.phase_margin(FREQUENCY, two_pole(sign=-1)) == -180
 

@@ -13,7 +13,7 @@ def planned_waves(units=mapping.units, step=5e-9):
         code = wiring.CODES[index] if t >= wiring.START else 0
         planned = units(code)
         for column, node in zip(columns, wiring.PROBES):
-            column.append((planned[node] + wiring.BIAS_UNITS) * wiring.UNIT)
+            column.append((planned[node] + wiring.bias_units(node)) * wiring.UNIT)
     return [time, *columns]
 
 

@@ -149,6 +149,13 @@ def phase_margin(frequency, gain):
 
     The gain is taken with the sign where a negative-feedback loop reads positive at
     low frequency. A loop whose low-frequency gain is negative has -180.
+
+    The phase is followed from its low-frequency value. Where it has fallen at the
+    crossing (the usual loop), the margin is 180 degrees plus that phase. Where it has
+    risen, the opened loop has a right-half-plane pole: the dump regulator at its least
+    current has one, because cutting the sink's gate leaves the compensation capacitor
+    and the OTA as a local positive loop. Such a loop is stable only if it passes the
+    -1 point's angle before it crosses unity, so its margin is the phase minus 180.
     """
     if len(frequency) != len(gain) or len(frequency) < 2:
         raise StabilityError("the loop gain has fewer than two points")
@@ -168,7 +175,8 @@ def phase_margin(frequency, gain):
         if (a - 1) * (b - 1) <= 0 and a != b:
             share = math.log(a) / (math.log(a) - math.log(b))
             crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
-            margins.append(180 + math.degrees(crossing))
+            degrees = math.degrees(crossing)
+            margins.append(180 + degrees if degrees <= 0 else degrees - 180)
     if not margins:
         raise StabilityError(f"the loop gain never falls to 1 below {frequency[-1]:g} Hz")
     return min(margins)

@@ -68,9 +68,9 @@ def deck(trim, vdd, header, netlist, temp=None, vled=None):
         lines.append(f"VPIN ILED 0 {FORCED_PIN}")
     else:
         lines += [f'.include "{ROOT}/tests/cases/led_model.sp"', f"VLED LEDSUP 0 {vled}",
-                  "RLED LEDSUP ANODE 0.2", "XLED ANODE ILED bretrim_led", "VPIN ILED PIN 0"]
+                  "RLED LEDSUP ANODE 0.2", "XLED ANODE ILED bretrim_led", "VPIN PIN ILED 0"]
     pins = " ".join(["VDD 0 IREF", *(f"TRIM{bit}" for bit in range(BITS)), *controls, "PIN" if vled is not None else "ILED"])
-    lines += [f"XDUT {pins} bretrim_core", ".control", "op", "let pin_current = i(vpin)", "print pin_current", ".endc", ".end"]
+    lines += [f"XDUT {pins} bretrim_core", ".control", "op", "let pin_current = -i(vpin)", "print pin_current", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

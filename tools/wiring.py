@@ -22,7 +22,7 @@ CODES = [0, 1, 2, 4, 8, 16, 32, 63] + [code for k in range(1, 16) for code in (6
 PERIOD = 100e-9
 HOLD = 2  # clocks a code
 START = 300e-9  # after reset
-BIAS_UNITS = 2  # pre-bias or keep-alive leg on every node
+BIAS_UNITS = {"IN": 2, "D": 8}  # pre-bias leg of each mirror, keep-alive leg of each regulator
 UNIT = 1e-6  # A, IREF / 16 at the default trim
 TOLERANCE_UNITS, TOLERANCE_SHARE = 0.5, 0.03
 WINDOW = 50e-9
@@ -30,7 +30,7 @@ WINDOW = 50e-9
 # PROBES
 # The device whose drain current is the node's current at DC.
 PROBES = {f"IN{k}": f"@m.xdut.xcore.xom{k}.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]" for k in range(4)}
-PROBES |= {f"D{k}": f"@m.xdut.xcore.xdr{k}.xsink.msky130_fd_pr__nfet_01v8[id]" for k in range(4)}
+PROBES |= {f"D{k}": f"@m.xdut.xcore.xdr{k}.xms.msky130_fd_pr__nfet_01v8[id]" for k in range(4)}
 
 
 class WiringError(Exception):
@@ -92,6 +92,10 @@ def read_waves(text, columns):
     return [list(column) for column in zip(*rows)]
 
 
+def bias_units(node):
+    return BIAS_UNITS[node.rstrip("0123456789")]
+
+
 def window_mean(time, value, start, stop):
     picked = [v for t, v in zip(time, value) if start <= t <= stop]
     if not picked:
@@ -108,7 +112,7 @@ def check(waves, codes=CODES):
         planned = mapping.units(code)
         for node, current in zip(PROBES, currents):
             measured = abs(window_mean(time, current, end - WINDOW, end)) / UNIT
-            expected = planned[node] + BIAS_UNITS
+            expected = planned[node] + bias_units(node)
             miss = abs(measured - expected)
             worst = max(worst, miss)
             checked += 1
