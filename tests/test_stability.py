@@ -86,7 +86,7 @@ def test_garbled_file_fails(tmp_path):
 
 BLOCK = """.subckt blk VDD VSS IN D
 XA VDD VSS IN D gate amp
-XMS D gate VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5
+XMS D gate VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 $ sink, l=0.5 for its gate load
 .ends blk
 """
 

@@ -57,8 +57,8 @@ def subcircuit(text, name):
 
 
 def split_instance(line):
-    """(name, nodes, model, parameters) of an X or M line."""
-    words = line.split()
+    """(name, nodes, model, parameters) of an X or M line. An end-of-line comment is dropped."""
+    words = re.split(r"\s[;$]", " " + line, maxsplit=1)[0].split()
     plain = [index for index, word in enumerate(words) if "=" not in word]
     last = plain[-1]
     if "=" in " ".join(words[1:last + 1]):
