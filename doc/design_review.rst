@@ -31,7 +31,9 @@ later changed is noted in the fix column and described in doc/failures.md.
        the gate line's 3 pF pole below crossover.
      - serious
      - Miller compensation with the kit's MIM capacitor and poly resistor, sized
-       from the 2 uA pre-bias to 258 uA.
+       from the 2 uA pre-bias to 258 uA. The margin is 59 to 61 degrees at tt
+       and ss_cold but 38 degrees at ff_hot and code 0, which stays pending
+       (doc/failures.md).
      - row stability (Tian probe of all twelve loops at codes 0 and 1023);
        settle_fall at every corner
    * - R3
@@ -95,7 +97,9 @@ later changed is noted in the fix column and described in doc/failures.md.
      - After 255 to 0 the input amplifier drags the gate line towards VSS. A
        return to 255 one or two clocks later must first slew it back.
      - serious
-     - A clamp holds the gate line at a replica of M1 at a fraction of its
-       pre-bias, so the amplifier can't wind up.
+     - A clamp holds the gate line at a replica of M1 at 1/16 of M1's code-0
+       density, and a slew-assist diode from IN charges the gate line from the
+       step current itself. The clamp alone stops the gate line near 0.25 V,
+       so the fast rise after a fall rests on the diode (doc/failures.md).
      - own rows settle_rise_one_clock and settle_rise_two_clocks; settle_rise is
        the slowest of four rises

@@ -50,6 +50,76 @@ behind 5 kohm, 0.8 pF of MIM capacitance on D and a W 32 um sink. In the block's
 own bench (tt, ss_cold, ff_hot) D now stays above 0.176 V and settles in 84 to
 94 ns, and the phase margin is 56 to 65 degrees. Each regulator draws 12 uA.
 
+## Output mirror rise too slow
+
+The first output mirror settled from 0 to 255 in 230 to 370 ns in its own bench
+and in 284 ns in the whole macro at tt. Its amplifiers ran at 8 uA and slewed the
+3 pF gate line and the cascode gate, M2's drain fell to 0.14 V during the step,
+and the large input pairs, whose bodies sit on their tails, kicked VRI by about
+100 mV on every step. The slow tail of the RZ CC network added to it.
+
+Fix: amplifiers at three times the current with a W 12 um L 1 um pair, a cascoded
+PMOS load, a slew-assist diode (XSA) that lets the step current itself charge
+the gate line on a rise, and RZ of about 43 kohm with CC of about 3.5 pF. In the
+block's own bench the rises now take 43 to 114 ns and the falls 29 to 43 ns over
+tt, ss_cold and ff_hot, and each mirror draws 123 to 141 uA. The smaller pair
+doubles the random offset at IN (IN - VRI spread -5.6 to +4.9 mV over five
+ff seeds, DC only).
+
+## Gate line clamp leaked into the mirror
+
+The first clamp against wind-up held the gate line at a replica of M1 that ran
+only four times below M1's code-0 density. It carried 148 nA at tt and 179 nA at
+ff_hot at code 0, 7 to 9 % of the pre-bias, and pulled IN 6.5 mV low.
+
+Fix: a half-unit current into a replica of four M1 units, at 1/16 of M1's code-0
+density, with an lvt reference device against a standard-threshold clamp. It now
+carries 0.07 to 0.36 nA at code 0. The clamp holds the gate line only near 0.25 V
+100 ns after a fall (0.19 V without it), because a clamp that never leaks at code
+0 and still stops a 30 uA amplifier needs 0.3 to 0.4 V that the rail can't give.
+The fast rise after a fall comes from XSA.
+
+## Input loop margin at ff_hot, and the tail after a rise (open)
+
+The whole-core stability bench reads 38.2 degrees for the input loop of every
+output mirror at ff_hot and code 0, where M1 carries only the 2 uA pre-bias
+(limit 45). The same loop has 60.9 degrees at tt and 59.1 at ss_cold. The block's
+own bench had read 48.5 at ff_hot, because it took the process corner without
+the low resistor and capacitor corner. In the transient bench the worst rise at
+ff_hot settles in 201.6 ns (limit 200).
+
+Two mechanisms set the rise time, read from mirror 0's nodes in the ff_hot
+transient:
+
+- After a rise the gate line steps about 0.35 V. CC carries that step onto the
+  node between RZ and CC, which drains back into IN through RZ with RZ x CC
+  (about 150 ns). IN stays about 60 mV above VRI meanwhile, and M1's output
+  conductance turns that into a 1.6 % tail.
+- After a fall, with M1 off, the amplifier and CC drive the gate line down to the
+  clamp (0.09 V) and IN below ground (-0.2 V). Only the 2 uA pre-bias brings IN
+  back, so every rise that follows a fall starts from there.
+
+The margin at code 0 wants a longer RZ or a larger CC. A longer RZ breaks
+ss_cold, where the resistors are high, and a larger CC slows the recovery after
+a fall. The attempts, each run on the block with the input mirror and the
+sign-off resistor and capacitor corners, and the chosen ones on the whole core:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | RZ 60 kohm, alone or with an nfet_01v8 W 2 to 40 um across it | margin at code 0, ff_hot, 46 to 52 degrees; rises 131 to 172 ns in the block, because the device across RZ is off while the tail lasts |
+| 2 | CC to the amplifier's folded node in place of the gate line | tail gone (rises 54 to 73 ns), margin at code 256 only 41 to 56 degrees at ss_cold, and IN sits 80 mV low for over 100 ns after a fall |
+| 3 | RZ 43 kohm, 45, 55, 62 um long, at ss_cold | margin at code 0 54.6, 41.7, 33.9 degrees, so a longer RZ can't be used |
+| 4 | input pairs W 24 um, CC 6.7 pF (58 x 58) | whole core: stability 56.4 (tt), 55.9 (ss_cold), 54.0 (ff_hot) degrees, but settle_rise 203.5 ns at tt and 338.5 ns at ff_hot |
+| 5 | attempt 4 with CC 4.6 pF (48 x 48) | whole core at ff_hot: margin 42.1 degrees, settle_rise 284 ns |
+| 6 | a low-threshold gate clamp, or an nfet_g5v0d10v5 diode from the gate line to IN | gate line 0.19 V in place of 0.16 V before the rise, or IN still near -0.13 V after a fall; no gain |
+
+The block keeps its earlier sizing (RZ 43 kohm, CC 3.5 pF, W 12 um pairs),
+which misses only these two rows and only at ff_hot. Both stay pending. The
+recovery after a fall needs a current path into IN, or an input loop that does
+not rest on CC at 2 uA. The block bench under-predicted the core's settling
+(59 ns against 184 ns for attempt 4), so settling is judged on the whole core
+only.
+
 ## Phase margin read wrongly for the dump regulator
 
 The stability bench first read 408 degrees for the dump regulators at code 1023,
