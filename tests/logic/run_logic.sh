@@ -5,6 +5,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 build=${1:-build/logic}
 view=${2:-rtl}
+mode=${3:-strict}
 
 fail() {
   echo "run_logic: $*" >&2
@@ -51,7 +52,8 @@ status=$?
 
 # RESULTS
 # Each figure must appear exactly once, so a bench that stopped early never reads as clean.
-# Exit 1 flags mismatches and exit 2 a run that produced no figures.
+# Exit 2 is a run that produced no figures. Exit 1 flags mismatches, except in mode
+# figures, where sign-off judges the printed figures and needs exit 0 to read them.
 result=0
 values=()
 for name in failures checked reset_unknowns; do
@@ -64,4 +66,5 @@ done
 printf '%s\n' "${values[@]}"
 [ "${values[0]#failures = }" -eq 0 ] || result=1
 [ "${values[2]#reset_unknowns = }" -eq 0 ] || result=1
+[ "$mode" = figures ] && exit 0
 exit $result

@@ -137,3 +137,27 @@ rising and a falling phase to the same answer.
 The decoder's gate-level netlist alone took 8 minutes for 1.8 us at tt. The
 first transient timeline of 6.3 us was cut to 3.6 us with 400 ns windows, which
 are long enough for every step to settle to its final level.
+
+## Bench run times
+
+Wall time of each bench run in the first sign-off run of `.ci/run` on a clean
+clone (2026-12-23, 8 cores, up to eight ngspice runs at once, one thread each).
+That run ended in SIGNOFF FAIL for two faults of the configuration, both fixed
+since: a pending row for the stretch row inl_model, under which nothing fails,
+and the decoder bench's exit status 1 on mismatches, which sign-off reads as a
+run with no value, so the planted handoff fault raised an error in place of a
+failed row. No circuit changed after it. For dnl the time is the slowest of the
+ten samples.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dnl (10 samples) | 351 s | 483 s | 413 s |
+| compliance | 285 s | 419 s | 311 s |
+| transient | 249 s | 261 s | 257 s |
+| stability | 355 s | 494 s | 361 s |
+| trim | 55 s | 62 s | 60 s |
+| wiring | 343 s | not run | not run |
+| logic | 1 s | no corner | no corner |
+
+The rows took 2080 s and the three planted faults 598 s. The whole of `.ci/run`
+took 2682 s.
