@@ -12,22 +12,22 @@ XNBC cascbias cascbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.
 * INPUT PAIR
 * Low-Vt pair, because the inputs sit at 0.35 to 0.5 V. The gate area is kept small:
 * the pair's body is its tail, and a large pair kicked VRI by 100 mV on every step.
-XPA folda POS tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPA folda POS tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; near weak inversion at 12 uA, L 1 for offset
 XPB foldb NEG tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * FOLDED CASCODE
 XNSA folda sinkbias VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 30 uA, above the 24 uA tail
 XNSB foldb sinkbias VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XNCA loadcasc cascbias folda VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XNCA loadcasc cascbias folda VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; wide for a small Vgs over the 0.2 V sink drains
 XNCB OUT cascbias foldb VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * CASCODED LOAD
 * A plain lvt mirror gave 4 to 5 mV of systematic offset at ff_hot, where the
 * output sits 0.8 V below the diode. XRL drops about 0.2 V to bias the cascodes.
 XRL mirror loadcasc VSS sky130_fd_pr__res_high_po_0p35 l=11.5 ; about 11 kohm
-XPMA loada mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XPMA loada mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; wide for a low Vsg at 1.62 V, L 2 for matching
 XPMB loadb mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XPCA mirror loadcasc loada VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XPCA mirror loadcasc loada VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; as XPMA, so XRL alone sets its headroom
 XPCB OUT loadcasc loadb VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 .ends bretrim_outmirror_amp
 
@@ -49,7 +49,7 @@ XPRE IN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6
 * On a rising step IN runs up past the gate line, and this diode then charges the
 * gate line with the step current itself. It is reverse biased whenever the loop
 * holds IN at VRI.
-XSA gate gate IN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSA gate gate IN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small, so it adds little to IN
 
 * GATE LINE CLAMP
 * After a full-scale fall the amplifier pulls the gate line towards VSS. The
@@ -58,12 +58,12 @@ XSA gate gate IN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 * of conducting at code 0, so it carries under 1 nA there.
 XCB1 clampmid VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two units in series, 0.5 uA
 XCB2 clampref VBP clampmid VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCF clampref clampref replica VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCF clampref clampref replica VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, so the reference sits below the clamp's threshold
 XCR1 replica replica VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; four M1 units
 XCR2 replica replica VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XCR3 replica replica VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XCR4 replica replica VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XCL VDD clampref gate VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCL VDD clampref gate VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same size as XCF, standard Vt to stay off at code 0
 
 * OUTPUT UNITS
 * One instance per unit so that mismatch is drawn for each.

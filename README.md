@@ -24,7 +24,7 @@ same mirror, so the DAC is monotonic whatever the four mirror ratios are.
 ## Results
 
 The table comes from the sign-off run of `.ci/run` in a clean clone on
-2026-12-23, which simulated every block from its SPICE schematic (no layout is
+2026-12-23 that ended in SIGNOFF OPEN (2801 s on 8 cores). It simulated every block from its SPICE schematic (no layout is
 extracted yet) at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C),
 with ten fixed-seed mismatch samples a corner for dnl and handoff_step.
 

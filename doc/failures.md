@@ -160,4 +160,5 @@ ten samples.
 | logic | 1 s | no corner | no corner |
 
 The rows took 2080 s and the three planted faults 598 s. The whole of `.ci/run`
-took 2682 s.
+took 2682 s. The run after the fixes, which ended in SIGNOFF OPEN, took 2801 s
+(rows 2256 s, faults 541 s).
