@@ -7,7 +7,8 @@ import sys
 
 FULL_SCALE = 25.6e-3  # A, the specification's full scale
 BAND = 0.01  # settle within 1% of the step
-HOLD = 50e-9  # the level before an edge and the final level are means over this
+HOLD = 50e-9  # the level before an edge and the tail's blocks are means over this
+TAIL_LIMIT = 0.9  # block-to-block ratio of the slowest tail that is carried on (tau 475 ns)
 
 
 class BadInput(Exception):
@@ -72,10 +73,31 @@ def mean(time, value, start, stop):
     return total / (stop - start)
 
 
+def settled_level(time, value, edge, end):
+    """The level that the step settles to, and the time constant of its tail (None where flat).
+
+    A tail slower than a fifth of the window leaves its last block short of the
+    settled value, so the last three block means are carried to their limit as a
+    geometric series (Aitken). A tail that grows, or is too slow to carry on,
+    gives no level."""
+    blocks = [mean(time, value, end - (3 - n) * HOLD, end - (2 - n) * HOLD) for n in range(3)]
+    first, second = blocks[1] - blocks[0], blocks[2] - blocks[1]
+    height = abs(blocks[2] - mean(time, value, edge - HOLD, edge))
+    if abs(first) <= 1e-6 * height or first * second <= 0:
+        return blocks[2], None
+    ratio = second / first
+    if ratio >= TAIL_LIMIT:
+        return None, None
+    return blocks[2] + second * ratio / (1 - ratio), -HOLD / math.log(ratio)
+
+
 def settle_time(time, value, edge, end):
-    """Time from the edge until the value stays within 1% of the step of its final level."""
+    """Time from the edge until the value stays within 1% of the step of its settled level.
+    A step whose tail is not settling by the window's end reads the whole window."""
     before = mean(time, value, edge - HOLD, edge)
-    final = mean(time, value, end - HOLD, end)
+    final, _ = settled_level(time, value, edge, end)
+    if final is None:
+        return end - edge
     band = BAND * abs(final - before)
     if band <= 1e-9 * max(abs(final), abs(before)):
         raise BadInput(f"the step at {edge:g} s has no height")
@@ -91,9 +113,21 @@ def settle_time(time, value, edge, end):
     return last - edge
 
 
+def overshoot(time, value, edge, end):
+    """Peak beyond the settled level, in % of the step; 0 for a step that does not overshoot."""
+    before = mean(time, value, edge - HOLD, edge)
+    final, _ = settled_level(time, value, edge, end)
+    if final is None:
+        return None
+    rising = final > before
+    points = [v for t, v in zip(time, value) if edge <= t <= end]
+    peak = max(points) if rising else min(points)
+    return max(0.0, (peak - final) / (final - before) * 100)
+
+
 def figures(waves, steps, supply):
     time, led, supply_current, pin = waves
-    found, rises, falls = {}, [], []
+    found, rises, falls, overshoots, tails = {}, [], [], [], []
     for kind, edge, end in steps:
         if kind == "full":
             current = mean(time, led, end - 4 * HOLD, end)
@@ -102,11 +136,20 @@ def figures(waves, steps, supply):
             found["pin_fs_v"] = mean(time, pin, end - 4 * HOLD, end)
         else:
             (rises if kind == "rise" else falls).append(settle_time(time, led, edge, end) * 1e9)
+            tail = settled_level(time, led, edge, end)[1]
+            if tail is not None:
+                tails.append(tail * 1e9)
+            if kind == "rise":
+                overshoots.append(overshoot(time, led, edge, end))
     for name, times in (("rise", rises), ("fall", falls)):
         if times:
             found[f"settle_{name}_ns"] = max(times)
             for index, value in enumerate(times, 1):
                 found[f"settle_{name}{index}_ns"] = value
+    if overshoots and None not in overshoots:
+        found["rise_overshoot_pct"] = max(overshoots)
+    if tails:
+        found["settle_tail_max_ns"] = max(tails)
     return found
 
 

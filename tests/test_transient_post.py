@@ -101,3 +101,83 @@ def test_garbled_steps_fail(text):
 def test_missing_files_fail(tmp_path, capsys):
     assert post.main([str(tmp_path)]) == 1
     assert "settle" not in capsys.readouterr().out
+
+
+# SETTLED LEVEL
+
+def two_exponentials(edge, fast, slow, share, until=1e-6, step=1e-9):
+    time = [n * step for n in range(int(until / step) + 1)]
+    value = [0.2e-3 if t < edge else 6.6e-3 - 6.4e-3 * ((1 - share) * math.exp(-(t - edge) / fast) + share * math.exp(-(t - edge) / slow))
+             for t in time]
+    return time, value
+
+
+def test_slow_tail_is_judged_against_its_settled_level():
+    # 5 % of the step in a 150 ns tail: the last 50 ns of a 400 ns window still
+    # sit 0.4 % short, which alone would read about 190 ns
+    time, value = two_exponentials(200e-9, 15e-9, 150e-9, 0.05)
+    assert post.settle_time(time, value, 200e-9, 600e-9) == pytest.approx(150e-9 * math.log(5), rel=0.02)
+    final, tail = post.settled_level(time, value, 200e-9, 600e-9)
+    assert final == pytest.approx(6.6e-3, rel=1e-4)
+    assert tail == pytest.approx(150e-9, rel=0.02)
+
+
+def test_flat_end_needs_no_tail():
+    time, value = response(200e-9, 0.2e-3, 6.6e-3)
+    final, tail = post.settled_level(time, value, 200e-9, 900e-9)
+    assert final == pytest.approx(6.6e-3, rel=1e-6)
+    assert tail is None or tail < 25e-9
+
+
+def test_overshoot_of_a_rise():
+    time = [n * 1e-9 for n in range(1001)]
+    value = [0 if t < 200e-9 else 1e-3 * (1 + 0.1 * math.exp(-(t - 200e-9) / 20e-9) * (t > 210e-9)) for t in time]
+    assert post.overshoot(time, value, 200e-9, 900e-9) == pytest.approx(10 * math.exp(-0.5), rel=0.05)
+
+
+def test_monotonic_rise_has_no_overshoot():
+    time, value = response(200e-9, 0.2e-3, 6.6e-3)
+    assert post.overshoot(time, value, 200e-9, 900e-9) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("slows", [(40e-9, 120e-9), (120e-9, 40e-9)])
+def test_slowest_tail_in_either_order(slows):
+    step = 1e-9
+    time = [n * step for n in range(2201)]
+    led = []
+    for t in time:
+        if t < 300e-9:
+            led.append(0.2e-3)
+        elif t < 1000e-9:
+            led.append(6.6e-3 - 6.4e-3 * 0.1 * math.exp(-(t - 300e-9) / slows[0]))
+        elif t < 1200e-9:
+            led.append(0.2e-3)
+        elif t < 1900e-9:
+            led.append(6.6e-3 - 6.4e-3 * 0.1 * math.exp(-(t - 1200e-9) / slows[1]))
+        else:
+            led.append(25.6e-3)
+    waves = [time, led, [1e-3] * len(time), [0.7] * len(time)]
+    steps = [("rise", 300e-9, 700e-9), ("rise", 1200e-9, 1600e-9), ("full", 1900e-9, 2200e-9)]
+    found = post.figures(waves, steps, 1.8)
+    assert found["settle_tail_max_ns"] == pytest.approx(120, rel=0.02)
+    assert found["settle_rise_ns"] == pytest.approx(120 * math.log(10), rel=0.02)
+
+
+@pytest.mark.parametrize("peaks", [(0.02, 0.08), (0.08, 0.02)])
+def test_largest_overshoot_in_either_order(peaks):
+    time = [n * 1e-9 for n in range(2201)]
+    led = []
+    for t in time:
+        first, second = t - 300e-9, t - 1200e-9
+        if t < 300e-9 or 1000e-9 <= t < 1200e-9:
+            led.append(0.0)
+        elif t < 1000e-9:
+            led.append(1e-3 * (1 + peaks[0] * math.exp(-first / 10e-9) * (first > 5e-9)))
+        elif t < 1900e-9:
+            led.append(1e-3 * (1 + peaks[1] * math.exp(-second / 10e-9) * (second > 5e-9)))
+        else:
+            led.append(25.6e-3)
+    waves = [time, led, [1e-3] * len(time), [0.7] * len(time)]
+    steps = [("rise", 300e-9, 700e-9), ("rise", 1200e-9, 1600e-9), ("full", 1900e-9, 2200e-9)]
+    found = post.figures(waves, steps, 1.8)
+    assert found["rise_overshoot_pct"] == pytest.approx(8 * math.exp(-0.5), rel=0.05)
