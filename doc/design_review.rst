@@ -103,3 +103,83 @@ later changed is noted in the fix column and described in doc/failures.md.
        so the fast rise after a fall rests on the diode (doc/failures.md).
      - own rows settle_rise_one_clock and settle_rise_two_clocks; settle_rise is
        the slowest of four rises
+
+Second round
+------------
+
+Held on the plan's second revision, after the first circuit had been simulated.
+One reviewer who had no part in the plan read the specification, the locked
+limits, the plan and the circuit's SPICE, and worked the cases below by hand. A
+reading of the first circuit's waveforms added R15. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R10
+     - tt, first sample, with the array drawn: the dnl bench reads the PMOS
+       margin from device vectors of the array, which extraction renumbers, so
+       the run is void and dnl and handoff_step fail at every corner.
+     - serious
+     - The margin is read from node voltages that survive extraction (the
+       group nodes, VCP and the switch sources), against the saturation voltage
+       of the same unit and cascode in the input mirror, which stays schematic.
+     - rows dnl and handoff_step with bretrim_array's layout key set;
+       dnl.pmos_margin_min_v
+   * - R11
+     - ff_hot, 0 to 255: CC puts about 1.2 pC on the RZ node, which drains into
+       IN with RZ x CC near 150 ns. A pre-bias of 4 uA only halves RZ and leaves
+       a 6 % tail that needs 135 ns to reach 1 %.
+     - serious
+     - The charge is cut at its source in the input loop's compensation, and
+       the pre-bias stays an adjunct (doc/failures.md, input loop).
+     - rows stability and settle_rise at every corner; crossings
+       (doc/crossings.md)
+   * - R12
+     - A set TRIM bit takes its fraction out of the diode, so the unit current
+       goes as 128/(144 - t). A linear model law is 1.0 to 1.6 % off at the ends
+       of the range.
+     - serious
+     - The model uses the circuit's law and is compared at TRIM 16, 0 and 31.
+     - rows model_agree_255 and model_agree_1023 (not built yet, listed in
+       signoff/pending)
+   * - R13
+     - The stock sky130hd flow stops at its first OpenROAD step with CORNERS
+       set, because the platform defines no slow or fast Liberty, and it
+       applies no derate.
+     - serious
+     - The design's flow configuration sets both Liberty lists and the SDC
+       sets the 5 % derate, read back from the timer.
+     - rows flow_setup, flow_hold, flow_violations and flow_derate (not built
+       yet, listed in signoff/pending)
+   * - R14
+     - The model, the flow, DRC, LVS, extraction and two new faults take the
+       whole run from 42 to about 55 minutes.
+     - serious
+     - The dnl codes run as one continuation sweep in place of cold operating
+       points, and faults aim at rows without samples.
+     - bench run times in doc/failures.md; the time of each landing's
+       `.ci/run`
+   * - R15
+     - tt, 4.2 V LED supply, rise from rest: the current still creeps by 15 uA
+       in the last 50 ns of the window, so a final level taken there reads the
+       settling time 20 to 30 ns short.
+     - serious
+     - The settled level is carried from the last three 50 ns block means of
+       the window to their limit, so a tail slower than the window is judged
+       against where it ends. A tail too slow to carry on reads the whole
+       window.
+     - tests of benches/transient_post.py on a two-exponential signal;
+       transient.settle_tail_max_ns printed at every corner
+   * - R16
+     - The settling budget added to 165 ns against a 150 ns target, and the
+       block bench ranked settling three times too fast.
+     - minor
+     - Input loop at most 105 ns, and candidates ranked on the whole core's
+       ff_hot transient.
+     - row settle_rise at ff_hot
