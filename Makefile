@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup decoder array test logic pytest trim signoff clean
+.PHONY: all setup decoder array test logic pytest trim crossings signoff clean
 
 all: decoder $(BUILD)/bretrim_array.sp
 
@@ -43,6 +43,19 @@ logic:
 # The tester's steps at 1.8 V and 27 C on the typical transistors.
 trim: setup
 	$(PYTHON) tools/trim.py --process tt --folder $(BUILD)/trim
+
+# CROSSINGS
+# Outside CI: the shortest bench of each block once at the crossings of the
+# specification's ranges, and the input loop's margin at the codes around the
+# handoffs at every corner. doc/crossings.md keeps the results.
+CROSSINGS := ss_hot,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
+ALL_CORNERS := tt,ss_cold,ff_hot,$(CROSSINGS)
+
+crossings: setup all
+	signoff sim crossings/bretrim.toml trim compliance stability transient dnl \
+	  --corner $(CROSSINGS) --samples 1 --out $(BUILD)/crossings/benches
+	signoff sim crossings/bretrim.toml stability_codes \
+	  --corner $(ALL_CORNERS) --out $(BUILD)/crossings/codes
 
 # SIGN-OFF
 signoff: setup all
