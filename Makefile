@@ -3,9 +3,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup decoder array test logic pytest trim signoff clean
+.PHONY: all setup decoder array layout layout-png test logic pytest trim signoff clean
 
-all: decoder $(BUILD)/bretrim_array.sp
+all: decoder $(BUILD)/bretrim_array.sp layout
 
 # SET-UP
 # The EDA tools and the kit come with the machine; only the test runner is fetched.
@@ -29,6 +29,19 @@ $(BUILD)/bretrim_array.sp: tools/gen_array.py
 
 array:
 	$(PYTHON) tools/gen_array.py spice/bretrim_array.sp
+
+# UNIT ARRAY LAYOUT
+# The script needs KLayout's Python module, which the kit's Python carries.
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+
+layout: $(BUILD)/layout/bretrim_array.gds
+
+$(BUILD)/layout/bretrim_array.gds: layout/bretrim_array.py tools/gen_array.py
+	$(KLAYOUT_PYTHON) layout/bretrim_array.py $@
+
+# doc/bretrim_array.png is committed; this target remakes it from the GDS.
+layout-png: $(BUILD)/layout/bretrim_array.gds
+	klayout -zz -nc -rx -rd gds=$< -rd png=doc/bretrim_array.png -r layout/snapshot.py
 
 # TESTS
 test: setup all pytest logic
