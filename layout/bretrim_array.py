@@ -56,12 +56,11 @@ class Drawing:
         self.square("npc", x, y, 0.37)
         self.square("li", x, y, 0.33)
 
-    def stack(self, x, y, top):
-        """li to met1, and on to met2 when top says so."""
+    def stack(self, x, y):
+        """li up to met2 on one spot."""
         self.square("mcon", x, y, 0.17)
         self.square("met1", x, y, 0.32)
-        if top == "met2":
-            self.square("via", x, y, 0.15)
+        self.square("via", x, y, 0.15)
 
     def bbox(self):
         return self.cell.dbbox()
@@ -105,7 +104,8 @@ def contacts_across(width):
     return [start + 0.34 * index + 0.085 for index in range(count)]
 
 
-def fix_x(drawing, layer, x1, x2, y_range):
+def span(drawing, layer, x1, x2, y_range):
+    """A box over an x range and a y range from local()."""
     drawing.box(layer, x1, y_range[0], x2, y_range[1])
 
 
@@ -115,36 +115,36 @@ def draw_units(drawing, grid, tracks):
         dummy_row = row in (-1, SIZE)
         for col in range(-1, SIZE + 1):
             x = column_x(col)
-            fix_x(drawing, "diff", x, x + UNIT_W, local(row, 0, UNIT_H))
-            fix_x(drawing, "psdm", x - 0.125, x + UNIT_W + 0.125, local(row, -0.125, UNIT_H + DRAIN_GAP / 2))
+            span(drawing, "diff", x, x + UNIT_W, local(row, 0, UNIT_H))
+            span(drawing, "psdm", x - 0.125, x + UNIT_W + 0.125, local(row, -0.125, UNIT_H + DRAIN_GAP / 2))
             for centre in contacts_across(UNIT_W):
-                fix_x(drawing, "licon", x + centre - 0.085, x + centre + 0.085, local(row, 0.06, 0.23))
-                fix_x(drawing, "licon", x + centre - 0.085, x + centre + 0.085, local(row, UNIT_H - 0.23, UNIT_H - 0.06))
-            fix_x(drawing, "li", x + 0.075, x + UNIT_W - 0.075, local(row, -0.5, 0.23))
+                span(drawing, "licon", x + centre - 0.085, x + centre + 0.085, local(row, 0.06, 0.23))
+                span(drawing, "licon", x + centre - 0.085, x + centre + 0.085, local(row, UNIT_H - 0.23, UNIT_H - 0.06))
+            span(drawing, "li", x + 0.075, x + UNIT_W - 0.075, local(row, -0.5, 0.23))
             drain = local(row, UNIT_H - 0.23, UNIT_H - 0.06)
 
             # dummy drains on the VDD frame
             if dummy_row:
-                fix_x(drawing, "li", x + 0.075, x + UNIT_W - 0.075, local(row, UNIT_H - 0.23, UNIT_H + 0.73))
+                span(drawing, "li", x + 0.075, x + UNIT_W - 0.075, local(row, UNIT_H - 0.23, UNIT_H + 0.73))
                 continue
             if col == -1:
-                fix_x(drawing, "li", x - 0.585, x + UNIT_W - 0.075, drain)
+                span(drawing, "li", x - 0.585, x + UNIT_W - 0.075, drain)
                 continue
             if col == SIZE:
-                fix_x(drawing, "li", x + 0.075, x + UNIT_W + 0.585, drain)
+                span(drawing, "li", x + 0.075, x + UNIT_W + 0.585, drain)
                 continue
 
             # drain to its group's track
             group = grid[row, col]
             centre = x + UNIT_W / 2
             track = tracks[row][group]
-            fix_x(drawing, "li", x + 0.075, x + UNIT_W - 0.075, drain)
-            fix_x(drawing, "mcon", centre - 0.085, centre + 0.085, drain)
+            span(drawing, "li", x + 0.075, x + UNIT_W - 0.075, drain)
+            span(drawing, "mcon", centre - 0.085, centre + 0.085, drain)
             stub = local(row, UNIT_H - 0.06, UNIT_H)
             if source_below(row):
-                fix_x(drawing, "met1", centre - 0.145, centre + 0.145, (track - 0.16, stub[1]))
+                span(drawing, "met1", centre - 0.145, centre + 0.145, (track - 0.16, stub[1]))
             else:
-                fix_x(drawing, "met1", centre - 0.145, centre + 0.145, (stub[0], track + 0.16))
+                span(drawing, "met1", centre - 0.145, centre + 0.145, (stub[0], track + 0.16))
             drawing.square("via", centre, track, 0.15)
 
         # GATES
@@ -152,16 +152,16 @@ def draw_units(drawing, grid, tracks):
         gate = local(row, END, END + UNIT_L)
         middle = (gate[0] + gate[1]) / 2
         if dummy_row:
-            fix_x(drawing, "poly", first - 0.505, last + 0.505, gate)
+            span(drawing, "poly", first - 0.505, last + 0.505, gate)
         else:
-            fix_x(drawing, "poly", first - 0.505, first + UNIT_W + 0.13, gate)
-            fix_x(drawing, "poly", column_x(0) - 0.13, column_x(SIZE - 1) + UNIT_W + 0.13, gate)
-            fix_x(drawing, "poly", last - UNIT_W - 0.13, last + 0.505, gate)
+            span(drawing, "poly", first - 0.505, first + UNIT_W + 0.13, gate)
+            span(drawing, "poly", column_x(0) - 0.13, column_x(SIZE - 1) + UNIT_W + 0.13, gate)
+            span(drawing, "poly", last - UNIT_W - 0.13, last + 0.505, gate)
             vbp = tracks[row]["VBP"]
             for col in range(SIZE - 1):
                 centre = column_x(col) + UNIT_W + 0.35
                 drawing.poly_contact(centre, vbp)
-                drawing.stack(centre, vbp, "met2")
+                drawing.stack(centre, vbp)
         drawing.poly_contact(first - 0.34, middle)
         drawing.poly_contact(last + 0.34, middle)
 
@@ -220,13 +220,13 @@ def draw_straps(drawing):
     drawing.box("li", first - 0.585, high - 0.33, last + 0.585, high)
 
 
-def draw_tracks(drawing, grid, tracks):
+def draw_tracks(drawing, tracks):
     right = column_x(SIZE - 1) + UNIT_W + 0.3
     reach = {}
     for row in range(SIZE):
         for name, y in tracks[row].items():
             x = trunk_x(name)
-            drawing.box("met2", x - 0.3, y - 0.14, right, y + 0.14)
+            drawing.box("met2", x - 0.3, y - TRACK_W / 2, right, y + TRACK_W / 2)
             drawing.square("via2", x, y, 0.2)
             reach.setdefault(name, []).append(y)
 
@@ -263,7 +263,7 @@ def draw_cascodes(drawing):
             drawing.box("poly", gate, top - width - 0.13, gate + CASCODE_L, top + 0.46)
         drawing.box("poly", x - 0.505, top + 0.13, gate + CASCODE_L, top + 0.46)
         drawing.poly_contact(x - 0.34, top + 0.295)
-        drawing.stack(x - 0.34, top + 0.295, "met2")
+        drawing.stack(x - 0.34, top + 0.295)
 
         # SOURCE AND DRAIN COLUMNS
         contacts = contacts_across(width)
@@ -289,7 +289,7 @@ def draw_cascodes(drawing):
         level = feeder_y(name)
         drawing.box("met1", source - 0.145, top + 0.6, source + 0.145, level + 0.16)
         drawing.square("via", source, level, 0.15)
-        drawing.box("met2", trunk_x(name) - 0.3, level - 0.14, source + 0.3, level + 0.14)
+        drawing.box("met2", trunk_x(name) - 0.3, level - TRACK_W / 2, source + 0.3, level + TRACK_W / 2)
         drawing.square("via2", trunk_x(name), level, 0.2)
 
     # GATE LINE, IMPLANT AND BODY TAP
@@ -334,7 +334,7 @@ def main(argv=None):
     tracks = {row: row_tracks(grid, row) for row in range(SIZE)}
     draw_units(drawing, grid, tracks)
     draw_straps(drawing)
-    draw_tracks(drawing, grid, tracks)
+    draw_tracks(drawing, tracks)
     draw_cascodes(drawing)
     draw_wells(drawing)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
