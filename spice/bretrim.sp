@@ -33,31 +33,8 @@ XOM2 VDD VSS VBP VRI IN2 ILED bretrim_outmirror
 XOM3 VDD VSS VBP VRI IN3 ILED bretrim_outmirror
 
 * ESTIMATED WIRE LOADS
-* Until the layout exists: each array column to the switch row is about 300 um of
-* metal 2, the IN and D buses about 400 um with the switch drains on them, and the
-* pin's route and pad about 1 pF.
-CWS1 S1 VSS 40f
-CWS2 S2 VSS 40f
-CWS3 S3 VSS 40f
-CWS4 S4 VSS 40f
-CWS5 S5 VSS 40f
-CWS6 S6 VSS 40f
-CWS7 S7 VSS 40f
-CWS8 S8 VSS 40f
-CWS9 S9 VSS 40f
-CWS10 S10 VSS 40f
-CWS11 S11 VSS 40f
-CWS12 S12 VSS 40f
-CWS13 S13 VSS 40f
-CWS14 S14 VSS 40f
-CWS15 S15 VSS 40f
-CWB0 B0 VSS 40f
-CWB1 B1 VSS 40f
-CWB2 B2 VSS 40f
-CWB3 B3 VSS 40f
-CWB4 B4 VSS 40f
-CWB5 B5 VSS 40f
-CWSPARE SPARE VSS 40f
+* The array's own wiring comes from its extraction. The IN and D buses are about
+* 400 um with the switch drains on them, and the pin's route and pad about 1 pF.
 CWIN0 IN0 VSS 80f
 CWIN1 IN1 VSS 80f
 CWIN2 IN2 VSS 80f
