@@ -2,11 +2,32 @@ compliance: full-scale current against the pin voltage at code 1023
 .include ../spice/bretrim.sp
 .param vdd=1.8
 
+* SOLVER
+* Gear damps the slow modes during the long holds of the pin sweep, and KLU
+* shortens the operating points.
+.option method=gear klu
+
 * SUPPLIES AND REFERENCE
 VDD VDD 0 {vdd}
 IREF IREF 0 16u
 RREF IREF 0 20meg
-VPIN ILED 0 0.7
+VPIN ILED 0 DC 0.7 PWL(
++ 0 0.7 0.002 0.7 0.00200001 0.75 0.004 0.75 0.00400001 0.8 0.006 0.8 0.00600001 0.85 0.008 0.85
++ 0.00800001 0.9 0.01 0.9 0.01000001 0.95 0.012 0.95 0.01200001 1 0.014 1 0.01400001 1.05 0.016 1.05
++ 0.01600001 1.1 0.018 1.1 0.01800001 1.15 0.02 1.15 0.02000001 1.2 0.022 1.2 0.02200001 1.25 0.024 1.25
++ 0.02400001 1.3 0.026 1.3 0.02600001 1.35 0.028 1.35 0.02800001 1.4 0.03 1.4 0.03000001 1.45 0.032 1.45
++ 0.03200001 1.5 0.034 1.5 0.03400001 1.55 0.036 1.55 0.03600001 1.6 0.038 1.6 0.03800001 1.65 0.04 1.65
++ 0.04000001 1.7 0.042 1.7 0.04200001 1.75 0.044 1.75 0.04400001 1.8 0.046 1.8 0.04600001 1.85 0.048 1.85
++ 0.04800001 1.9 0.05 1.9 0.05000001 1.95 0.052 1.95 0.05200001 2 0.054 2 0.05400001 2.05 0.056 2.05
++ 0.05600001 2.1 0.058 2.1 0.05800001 2.15 0.06 2.15 0.06000001 2.2 0.062 2.2 0.06200001 2.25 0.064 2.25
++ 0.06400001 2.3 0.066 2.3 0.06600001 2.35 0.068 2.35 0.06800001 2.4 0.07 2.4 0.07000001 2.45 0.072 2.45
++ 0.07200001 2.5 0.074 2.5 0.07400001 2.55 0.076 2.55 0.07600001 2.6 0.078 2.6 0.07800001 2.65 0.08 2.65
++ 0.08000001 2.7 0.082 2.7 0.08200001 2.75 0.084 2.75 0.08400001 2.8 0.086 2.8 0.08600001 2.85 0.088 2.85
++ 0.08800001 2.9 0.09 2.9 0.09000001 2.95 0.092 2.95 0.09200001 3 0.094 3 0.09400001 3.05 0.096 3.05
++ 0.09600001 3.1 0.098 3.1 0.09800001 3.15 0.1 3.15 0.10000001 3.2 0.102 3.2 0.10200001 3.25 0.104 3.25
++ 0.10400001 3.3 0.106 3.3 0.10600001 3.35 0.108 3.35 0.10800001 3.4 0.11 3.4 0.11000001 3.45 0.112 3.45
++ 0.11200001 3.5 0.114 3.5 0.11400001 3.55 0.116 3.55 0.11600001 3.6
++ )
 
 * TRIM AT ITS DEFAULT CODE 16
 VT0 T0 0 0
@@ -43,12 +64,30 @@ foreach i 0 1 2 3 4 5
 end
 
 * PIN SWEEP
-dc vpin 0.7 3.6 0.05
+* A .dc starts every point cold under the HSPICE-compatible mode that sign-off
+* selects, so the pin is stepped in time instead, from 0.7 V to 3.6 V by 50 mV
+* every 2 ms, each step starting from the one before. The run is sampled every
+* 1 ms: the even samples end a hold, the odd ones are halfway through it. The
+* figure is left out when a hold still moves by 0.001 % of full scale, so an
+* unsettled sweep fails the row.
+tran 1m 118m 0 1m
 let pin = -i(vpin)
-meas dc fs_max max pin
-meas dc fs_min min pin
-let fs_shift_pct = (fs_max - fs_min)/fs_min*100
-print fs_shift_pct
+linearize pin
+let fs_max = vecmax(pin)
+let fs_min = vecmin(pin)
+let midway = pin[1,117]
+let held = pin[2,118]
+let sample = vector(117)
+let same = 1 - (sample - 2*floor(sample/2))
+let drift = vecmax(abs(held - midway)*same)/fs_min
+if drift lt 1e-5
+  let fs_shift_pct = (fs_max - fs_min)/fs_min*100
+  print fs_max
+  print fs_min
+  print fs_shift_pct
+else
+  echo "compliance: the pin current still moves by $&drift of full scale at the end of a hold"
+end
 
 * CASCODE GATE HEADROOM AT 0.7 V
 alter vpin dc = 0.7

@@ -4,6 +4,12 @@ dnl: static linearity of the core at the mapping's boundary codes
 .include ../tests/cases/led_model.sp
 .param vdd=1.8 vled=3.6
 
+* SOLVER
+* The codes are swept as one transient, each from the state of the one before; see
+* the sweep below. Gear integration damps the slow modes during the long holds
+* where the trapezoidal rule rings, and KLU halves the time of the first point.
+.option method=gear klu
+
 * SUPPLIES AND REFERENCE
 VDD VDD 0 {vdd}
 IREF IREF 0 16u
@@ -24,9 +30,8 @@ RT2 T2 TRIM2 1k
 RT3 T3 TRIM3 1k
 RT4 T4 TRIM4 1k
 
-* SWITCH CONTROLS
-* Static levels through 1 kohm stand in for the decoder's registers.
-.include switch_sources.inc
+* CODES AND SWITCH CONTROLS
+.include dnl_codes.inc
 
 XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 SEG7 SEG8 SEG9 SEG10 SEG11 SEG12 SEG13 SEG14 SEG15
@@ -37,42 +42,49 @@ XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 .control
 set numdgt=10
-shell rm -f dnl_currents.txt
-op
-let rail = v(vdd)
-set supply = "$&rail"
+shell rm -f dnl_sweep.txt
 
-* CODES
-* Full scale and zero first, then both sides of the carry, of every 64-code
-* boundary and of each handoff's first LSB.
-foreach code 0 1023 31 32 63 64 127 128 191 192 255 256 257 319 320 383 384 447 448 511 512 513 575 576 639 640 703 704 767 768 769 831 832 895 896 959 960
-  let msb = floor($code/64)
-  let lsb = $code - 64*msb
-  let mirror = floor(msb/4)
-  foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let level = $supply*(msb ge $j)
-    alter vseg$j dc = $&level
-  end
-  foreach i 0 1 2 3 4 5
-    let bit = floor(lsb/2^$i) - 2*floor(lsb/2^($i+1))
-    foreach k 0 1 2 3
-      let level = $supply*bit*(mirror eq $k)
-      alter vlsel{$i}_{$k} dc = $&level
-    end
-    let level = $supply*(1 - bit)
-    alter vlsel{$i}_4 dc = $&level
-  end
-  op
-  let pin = -i(vled)
-  echo $code $&pin >> dnl_currents.txt
-
-  * PMOS STACK MARGIN
-  * Segment 1's unit, cascode and switch, at the two ends of the range.
-  if ($code eq 0) | ($code eq 1023)
-    let unit = abs(@m.xdut.xar.xu_r00_c00.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xar.xu_r00_c00.msky130_fd_pr__pfet_01v8[vdsat])
-    let cascode = abs(@m.xdut.xar.xcs15.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xar.xcs15.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    echo margin $code $&unit $&cascode >> dnl_currents.txt
-  end
+* PROBES
+* The array's source nodes are read by name, because an extracted array renumbers
+* its devices. Set the prefix to the extracted netlist's spelling (xdut.xar_ for a
+* flattened core). The saturation voltages come from the input mirror, which stays
+* a schematic: XU0 is the array's unit at the same current, and XCR runs at the
+* segment cascode's current density with its source on the reference diode (nd).
+set array = xdut.xar.
+set groups = ( ns1 ns2 ns3 ns4 ns5 ns6 ns7 ns8 ns9 ns10 ns11 ns12 ns13 ns14 ns15 nb0 nb1 nb2 nb3 nb4 nb5 nspare )
+set ends = ( s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 b0 b1 b2 b3 b4 b5 spare )
+save index code vdd vled#branch xdut.xim.nd
+save @m.xdut.xim.xu0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xim.xcr.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+foreach node $groups
+  save {$array}{$node}
 end
+foreach node $ends
+  save xdut.{$node}
+end
+
+* SWEEP
+* A .dc over the index starts every point cold under the HSPICE-compatible mode
+* that sign-off selects, and Newton does not converge from a neighbouring point
+* on this core, so the codes are swept in time instead: 37 holds of 2 ms, by far
+* longer than any settling, each read at its end as the operating point.
+tran 1u 74m 0 1m
+
+* TABLE
+let pin = -vled#branch
+let unit_vdsat = abs(@m.xdut.xim.xu0.msky130_fd_pr__pfet_01v8[vdsat])
+let cascode_vdsat = abs(@m.xdut.xim.xcr.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let nd = v(xdut.xim.nd)
+set columns = "index code pin vdd unit_vdsat cascode_vdsat nd"
+foreach node $groups
+  let {$node} = v({$array}{$node})
+  set columns = "$columns $node"
+end
+foreach node $ends
+  let {$node} = v(xdut.{$node})
+  set columns = "$columns $node"
+end
+set wr_singlescale
+set wr_vecnames
+wrdata dnl_sweep.txt $columns
 .endc
 .end
