@@ -120,6 +120,64 @@ not rest on CC at 2 uA. The block bench under-predicted the core's settling
 (59 ns against 184 ns for attempt 4), so settling is judged on the whole core
 only.
 
+## Settling read against a level that was still moving
+
+The transient bench took each step's final level as the mean of the last 50 ns
+of its 400 ns window. The rise from rest at ff_hot still carries a tail of about
+95 ns there, so the final level read low and the settling time short: the same
+waveform gives 201.6 ns by the old reading and 227.9 ns against its settled level.
+
+Fix: benches/transient_post.py carries the means of the last three 50 ns blocks
+of the window to their limit as a geometric series, so a tail slower than a fifth
+of the window is judged against where it ends. A step whose blocks still grow, or
+whose tail is slower than 475 ns, reads its whole window. The bench now also
+prints the rise's overshoot (transient.rise_overshoot_pct) and the slowest tail
+(transient.settle_tail_max_ns). Its tests hold a two-exponential rise with a
+150 ns tail in a 400 ns window to 150 ns x ln 5.
+
+## dnl bench cost
+
+The dnl bench ran 37 cold operating points a sample, each with gmin stepping, so
+30 samples took about 12,500 CPU s, three quarters of the whole run.
+
+- A `.dc` sweep over a code index did not help. Under the `ngbehavior=hsa`
+  setting that sign-off's .spiceinit carries, ngspice starts every `.dc` point
+  cold (five gmin steppings for five points, 92.7 s).
+- With that setting undone in a test deck, Newton still did not converge from
+  the neighbouring point, even for 1 nV steps and itl2 up to 2000. The cause was
+  not found.
+- A transient through the codes with the trapezoidal rule and holds of 1 to
+  40 us left the pin up to 0.2 LSB off, with a slow ringing of about 0.03 LSB.
+- `.option bypass=1` gave a wrong operating point (0.118 A at code 31).
+
+Fix: the codes are swept as one transient that holds each code for 2 ms, with
+Gear integration and KLU. The switch levels come from tables of a sweep index
+that tools/gen_dnl_codes.py writes from tools/mapping.py (benches/dnl_codes.inc).
+dnl_post.py reads each code at the end of its hold and fails if the pin still
+moves by more than 1e-3 LSB in the last quarter of the hold. At tt, seed 1, the
+37 currents agree with the cold operating points within 4e-9 LSB, and a sample
+takes 52 CPU s in place of 437 s. The compliance bench's DC sweep of the pin had
+the same cause and is now a transient of 50 mV holds (40 s in place of 325 to
+519 s a corner), with fs_shift_pct unchanged to 4e-5 %.
+
+The PMOS stack margin is now read from node voltages that survive extraction:
+the array's group nodes (xdut.xar.ns1 and so on, labelled in the layout), the
+switch sources and VDD, against the saturation voltage of the input mirror's unit
+XU0 and cascode XCR, which stay schematic. XCR runs at 0.94 V of drain-source
+voltage against about 0.29 V in the array, so its vdsat is corrected by the
+difference of the two drain voltages. Without that the margin read 20 mV high at
+ss_cold. The margin now covers all 22 groups at all 37 codes, where it covered
+segment 15 at codes 0 and 1023, so its worst case moved to the bit-0 cascode.
+
+## Unit array layout
+
+The first DRC run of the drawn array failed rule psdm.1 (p+ implant spacing
+0.38 um) at 544 places, because the implants of facing unit rows were 0.15 um
+apart across the drain gap. Each unit's implant now extends by half the gap, so
+facing implants merge. The first picture of the array was square with the array
+small in the middle, because the view kept the default window's aspect. It is
+now saved with the cell's bounding box at the cell's aspect.
+
 ## Phase margin read wrongly for the dump regulator
 
 The stability bench first read 408 degrees for the dump regulators at code 1023,
