@@ -31,16 +31,57 @@ XPCA mirror loadcasc loada VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=
 XPCB OUT loadcasc loadb VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 .ends bretrim_outmirror_amp
 
+.subckt bretrim_outmirror_inamp VDD VSS VBP POS NEG FOLD SHUNT OUT
+
+* BIAS
+XTAIL tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 24 units
+XPBS sinkbias VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2 units
+XNBS sinkbias sinkbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:15 into the sinks
+XPBC cascbias VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2 units
+XNBC cascbias cascbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; sink drains near 0.2 V
+
+* INPUT PAIR
+* The pair is degenerated while M1 carries little current, because the loop's
+* second stage then has only M1's 30 uS against the gate line. SHUNT goes low once
+* M1 carries more than about 16 uA, and the shunts restore the full gm.
+XPA folda POS srca tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; near weak inversion at 12 uA, L 1 for offset
+XPB FOLD NEG srcb tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRDA tail srca VSS sky130_fd_pr__res_high_po_0p35 l=50 ; about 48 kohm, a fifth of the pair gm at code 0
+XRDB tail srcb VSS sky130_fd_pr__res_high_po_0p35 l=50
+XSHA srca SHUNT tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; on, a small fraction of XRDA
+XSHB srcb SHUNT tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* FOLDED CASCODE
+* FOLD is the output branch's folding node, where the compensation capacitor lands.
+XNSA folda sinkbias VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 30 uA, above the 24 uA tail
+XNSB FOLD sinkbias VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XNCA loadcasc cascbias folda VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; wide for a small Vgs over the 0.2 V sink drains
+XNCB OUT cascbias FOLD VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* CASCODED LOAD
+XRL mirror loadcasc VSS sky130_fd_pr__res_high_po_0p35 l=11.5 ; about 11 kohm, as in the boost amplifier
+XPMA loada mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; wide for a low Vsg at 1.62 V, L 2 for matching
+XPMB loadb mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XPCA mirror loadcasc loada VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; as XPMA, so XRL alone sets its headroom
+XPCB OUT loadcasc loadb VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+.ends bretrim_outmirror_inamp
+
 .subckt bretrim_outmirror VDD VSS VBP VRI IN OUT
 
 * INPUT LOOP
-XAIN VDD VSS VBP IN VRI gate bretrim_outmirror_amp
+XAIN VDD VSS VBP IN VRI fold shunt gate bretrim_outmirror_inamp
 XM1 IN gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; mirror unit
 
-* Miller compensation around M1. The zero resistor is set for the 2 uA pre-bias,
-* where M1 has only about 35 uS.
-XRZ IN comp VSS sky130_fd_pr__res_high_po_0p35 l=45 ; about 43 kohm
-XCC comp gate sky130_fd_pr__cap_mim_m3_1 w=42 l=42 ; about 3.5 pF
+* COMPENSATION
+* Indirect compensation: CC feeds IN back into the amplifier's folding node, whose
+* voltage does not move with the code. A Miller capacitor on the gate line took
+* CC x 0.35 V onto its zero resistor at every step and left a 150 ns tail.
+XCC IN fold sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.8 pF
+
+* GAIN SWITCH
+* A 1/16 replica of M1 pulls SHUNT low against one unit of current above code 16.
+XGU shunt VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; one unit
+XGR shunt gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/16 of M1
 
 * PRE-BIAS
 XPRE IN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2 units
@@ -92,6 +133,12 @@ XM2_22 mdrain gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=1
 XM2_23 mdrain gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XM2_24 mdrain gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XM2_25 mdrain gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* CASCODE GATE FOLLOWER
+* On a rise the gate line settles within about 30 ns, but the boost amplifier slews
+* the cascode gate over 50 ns. XCFW lifts the cascode gate to an lvt threshold below
+* the gate line and stays off once the boost amplifier has set it about 0.13 V higher.
+XCFW VDD gate cascgate VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; a few nA at rest, hundreds of uA on a step
 
 * BOOSTED CASCODE
 * Native 5 V device: a g5v0d10v5 cascode needs about VRI + 1.15 V on its gate at

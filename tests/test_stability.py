@@ -84,6 +84,26 @@ def test_garbled_file_fails(tmp_path):
         stability.read_loop(path)
 
 
+def test_codes_default_to_least_and_most_current():
+    assert stability.parse_codes("0,1023") == stability.CODES == (0, 1023)
+
+
+def test_codes_keep_their_order():
+    assert stability.parse_codes("256,63,255,64") == (256, 63, 255, 64)
+
+
+@pytest.mark.parametrize("text", ["", "63,,64", "63;64", "6x", "1024", "-1", "63,63"])
+def test_bad_codes_fail(text):
+    with pytest.raises(stability.StabilityError):
+        stability.parse_codes(text)
+
+
+def test_bad_codes_stop_the_bench(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    assert stability.main(["--codes", "63,1024"]) == 1
+    assert "1024" in capsys.readouterr().err
+
+
 BLOCK = """.subckt blk VDD VSS IN D
 XA VDD VSS IN D gate amp
 XMS D gate VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 $ sink, l=0.5 for its gate load

@@ -4,9 +4,11 @@
 Each loop is broken by a Tian probe (a series voltage source and a shunt current
 source, both zero at DC) inserted into a copy of its block's netlist, so the
 blocks themselves are simulated as sign-off supplies them. The core runs at
-code 0 and code 1023, which give every loop its least and its greatest current.
+code 0 and code 1023, which give every loop its least and its greatest current;
+--codes names other codes, such as the segment and mirror boundaries.
 """
 
+import argparse
 import cmath
 import math
 import os
@@ -199,7 +201,26 @@ def read_loop(path):
     return frequency, gain
 
 
-def main():
+def parse_codes(text):
+    """Codes from a list with commas, such as '63,64,255,256'; each 0 to 1023, none twice."""
+    try:
+        codes = tuple(int(word) for word in text.split(","))
+    except ValueError:
+        raise StabilityError(f"codes {text!r} are not whole numbers with commas between them") from None
+    if not all(0 <= code <= 1023 for code in codes) or len(set(codes)) != len(codes):
+        raise StabilityError(f"codes {text!r} must each be 0 to 1023, and none twice")
+    return codes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Phase margin of every loop of bretrim in the whole core.")
+    parser.add_argument("--codes", default=",".join(map(str, CODES)), help="codes to run, with commas between them")
+    arguments = parser.parse_args(argv)
+    try:
+        codes = parse_codes(arguments.codes)
+    except StabilityError as error:
+        print(f"stability: {error}", file=sys.stderr)
+        return 1
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -209,7 +230,7 @@ def main():
         return 1
     margins = {}
     try:
-        for code in CODES:
+        for code in codes:
             (folder / f"stability_{code}.sp").write_text(deck(code, header, netlist, vdd, vled))
             done = subprocess.run(["ngspice", "-b", f"stability_{code}.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
             log = done.stdout + done.stderr
