@@ -48,7 +48,7 @@ XPA folda POS srca tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=
 XPB FOLD NEG srcb tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRDA tail srca VSS sky130_fd_pr__res_high_po_0p35 l=50 ; about 48 kohm, a fifth of the pair gm at code 0
 XRDB tail srcb VSS sky130_fd_pr__res_high_po_0p35 l=50
-XSHA srca SHUNT tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; on, a small fraction of XRDA
+XSHA srca SHUNT tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; its on resistance is far below XRDA
 XSHB srcb SHUNT tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * FOLDED CASCODE
@@ -79,7 +79,7 @@ XM1 IN gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd
 XCC IN fold sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.8 pF
 
 * GAIN SWITCH
-* A 1/16 replica of M1 pulls SHUNT low against one unit of current above code 16.
+* A 1/16 replica of M1 pulls SHUNT low against one unit of current from about code 16 up.
 XGU shunt VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; one unit
 XGR shunt gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/16 of M1
 
