@@ -8,6 +8,7 @@ import sys
 FULL_SCALE = 25.6e-3  # A, the specification's full scale
 BAND = 0.01  # settle within 1% of the step
 HOLD = 50e-9  # the level before an edge and the tail's blocks are means over this
+DRIFT_FLOOR = 0.1  # share of the band that the last three blocks may move by and count as settled
 TAIL_LIMIT = 0.9  # block-to-block ratio of the slowest tail that is carried on (tau 475 ns)
 
 
@@ -79,11 +80,12 @@ def settled_level(time, value, edge, end):
     A tail slower than a fifth of the window leaves its last block short of the
     settled value, so the last three block means are carried to their limit as a
     geometric series (Aitken). A tail that grows, or is too slow to carry on,
-    gives no level."""
+    gives no level, unless it moves by less than DRIFT_FLOOR of the band over the
+    three blocks, where ratios of such small differences say nothing."""
     blocks = [mean(time, value, end - (3 - n) * HOLD, end - (2 - n) * HOLD) for n in range(3)]
     first, second = blocks[1] - blocks[0], blocks[2] - blocks[1]
     height = abs(blocks[2] - mean(time, value, edge - HOLD, edge))
-    if abs(first) <= 1e-6 * height or first * second <= 0:
+    if abs(blocks[2] - blocks[0]) <= DRIFT_FLOOR * BAND * height or first * second <= 0:
         return blocks[2], None
     ratio = second / first
     if ratio >= TAIL_LIMIT:
@@ -113,6 +115,15 @@ def settle_time(time, value, edge, end):
     return last - edge
 
 
+def drift(time, value, edge, end):
+    """How far the first of the last three blocks is from the last, in % of the step."""
+    blocks = [mean(time, value, end - (3 - n) * HOLD, end - (2 - n) * HOLD) for n in (0, 2)]
+    height = abs(blocks[1] - mean(time, value, edge - HOLD, edge))
+    if height == 0:
+        raise BadInput(f"the step at {edge:g} s has no height")
+    return abs(blocks[1] - blocks[0]) / height * 100
+
+
 def overshoot(time, value, edge, end):
     """Peak beyond the settled level, in % of the step; 0 for a step that does not overshoot."""
     before = mean(time, value, edge - HOLD, edge)
@@ -127,7 +138,7 @@ def overshoot(time, value, edge, end):
 
 def figures(waves, steps, supply):
     time, led, supply_current, pin = waves
-    found, rises, falls, overshoots, tails = {}, [], [], [], []
+    found, rises, falls, overshoots, tails, drifts = {}, [], [], [], [], []
     for kind, edge, end in steps:
         if kind == "full":
             current = mean(time, led, end - 4 * HOLD, end)
@@ -136,6 +147,7 @@ def figures(waves, steps, supply):
             found["pin_fs_v"] = mean(time, pin, end - 4 * HOLD, end)
         else:
             (rises if kind == "rise" else falls).append(settle_time(time, led, edge, end) * 1e9)
+            drifts.append(drift(time, led, edge, end))
             tail = settled_level(time, led, edge, end)[1]
             if tail is not None:
                 tails.append(tail * 1e9)
@@ -150,6 +162,8 @@ def figures(waves, steps, supply):
         found["rise_overshoot_pct"] = max(overshoots)
     if tails:
         found["settle_tail_max_ns"] = max(tails)
+    if drifts:
+        found["end_drift_max_pct"] = max(drifts)
     return found
 
 

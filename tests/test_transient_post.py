@@ -181,3 +181,36 @@ def test_largest_overshoot_in_either_order(peaks):
     steps = [("rise", 300e-9, 700e-9), ("rise", 1200e-9, 1600e-9), ("full", 1900e-9, 2200e-9)]
     found = post.figures(waves, steps, 1.8)
     assert found["rise_overshoot_pct"] == pytest.approx(8 * math.exp(-0.5), rel=0.05)
+
+
+# DRIFT AT THE WINDOW'S END
+
+def creeping(rate, tau=10e-9):
+    """A 6.4 mA rise with tau plus a creep of rate times the step every 50 ns after it."""
+    time = [n * 1e-9 for n in range(1001)]
+    value = [0.2e-3 if t < 200e-9 else 0.2e-3 + 6.4e-3 * (1 - math.exp(-(t - 200e-9) / tau) + rate * (t - 200e-9) / 50e-9)
+             for t in time]
+    return time, value
+
+
+def test_small_creep_counts_as_settled():
+    # 0.02 % of the step every 50 ns: 0.04 % between the first and last block, under a tenth of the band
+    time, value = creeping(2e-4)
+    assert post.settle_time(time, value, 200e-9, 600e-9) == pytest.approx(10e-9 * math.log(100), rel=0.15)
+    assert post.drift(time, value, 200e-9, 600e-9) == pytest.approx(0.04 / 1.0015, rel=0.01)
+
+
+def test_large_creep_reads_the_whole_window():
+    time, value = creeping(1e-3)
+    assert post.settle_time(time, value, 200e-9, 600e-9) == pytest.approx(400e-9)
+
+
+@pytest.mark.parametrize("rates", [(1e-4, 3e-4), (3e-4, 1e-4)])
+def test_largest_drift_in_either_order(rates):
+    first, second = creeping(rates[0]), creeping(rates[1])
+    time = first[0] + [1001e-9 + t for t in second[0]]
+    led = first[1] + second[1]
+    waves = [time, led, [1e-3] * len(time), [0.7] * len(time)]
+    steps = [("rise", 200e-9, 600e-9), ("rise", 1201e-9, 1601e-9), ("full", 1700e-9, 2000e-9)]
+    found = post.figures(waves, steps, 1.8)
+    assert found["end_drift_max_pct"] == pytest.approx(0.06 / 1.00225, rel=0.01)
