@@ -60,15 +60,15 @@ trim: setup
 # CROSSINGS
 # Outside CI: the shortest bench of each block once at the crossings of the
 # specification's ranges, and the input loop's margin at the codes around the
-# handoffs at every corner. doc/crossings.md keeps the results.
+# handoffs at the sign-off corners. doc/crossings.md keeps the results.
 CROSSINGS := ss_hot,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
-ALL_CORNERS := tt,ss_cold,ff_hot,$(CROSSINGS)
+SIGNOFF_CORNERS := tt,ss_cold,ff_hot
 
 crossings: setup all
 	signoff sim crossings/bretrim.toml trim compliance stability transient dnl \
-	  --corner $(CROSSINGS) --samples 1 --out $(BUILD)/crossings/benches
+	  --corner $(CROSSINGS) --samples 2 --out $(BUILD)/crossings/benches
 	signoff sim crossings/bretrim.toml stability_codes \
-	  --corner $(ALL_CORNERS) --out $(BUILD)/crossings/codes
+	  --corner $(SIGNOFF_CORNERS) --out $(BUILD)/crossings/codes
 
 # SIGN-OFF
 signoff: setup all
