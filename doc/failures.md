@@ -79,7 +79,7 @@ carries 0.07 to 0.36 nA at code 0. The clamp holds the gate line only near 0.25 
 0 and still stops a 30 uA amplifier needs 0.3 to 0.4 V that the rail can't give.
 The fast rise after a fall comes from XSA.
 
-## Input loop margin at ff_hot, and the tail after a rise (open)
+## Input loop margin at ff_hot, and the tail after a rise
 
 The whole-core stability bench reads 38.2 degrees for the input loop of every
 output mirror at ff_hot and code 0, where M1 carries only the 2 uA pre-bias
@@ -113,12 +113,50 @@ sign-off resistor and capacitor corners, and the chosen ones on the whole core:
 | 5 | attempt 4 with CC 4.6 pF (48 x 48) | whole core at ff_hot: margin 42.1 degrees, settle_rise 284 ns |
 | 6 | a low-threshold gate clamp, or an nfet_g5v0d10v5 diode from the gate line to IN | gate line 0.19 V in place of 0.16 V before the rise, or IN still near -0.13 V after a fall; no gain |
 
-The block keeps its earlier sizing (RZ 43 kohm, CC 3.5 pF, W 12 um pairs),
-which misses only these two rows and only at ff_hot. Both stay pending. The
-recovery after a fall needs a current path into IN, or an input loop that does
-not rest on CC at 2 uA. The block bench under-predicted the core's settling
-(59 ns against 184 ns for attempt 4), so settling is judged on the whole core
-only.
+The first circuit kept its earlier sizing (RZ 43 kohm, CC 3.5 pF, W 12 um
+pairs), which missed both rows at ff_hot. The block bench under-predicted the
+core's settling (59 ns against 184 ns for attempt 4), so the second round of
+attempts was ranked on the whole core's ff_hot transient only, with the input
+loop's margin from the whole-core stability bench.
+
+| Attempt | Change | Result on the whole core |
+|---|---|---|
+| 7 | CC 3.5 pF from IN to the amplifier's output folding node, RZ removed | rises 76 to 108 ns, but 31.0 degrees at code 0 (37.1 at ss_cold), about 65 at codes 64, 256 and 1023 |
+| 8 | attempt 7 with a 4 uA pre-bias, CC 7.2 pF, or 24 kohm in each source of the input pair | codes 0 and 1023: 41.6 and 64.9, 47.9 and 62.0, 58.0 and 70.3 degrees, so degeneration is the lever |
+| 9 | attempt 7 with a fixed 24 kohm degeneration | a rise one clock after a fall overshoots 13 % and settles in 294 ns, because IN now recovers slowly (CC over the degenerated gm, about 120 ns) and M1's drain voltage carries that to the output |
+| 10 | attempt 9 with a native NMOS clamp from IN, gate on VRI | the fall settles in 200 ns and the pin carries 0.26 mA at code 0, since the clamp's current is mirrored |
+| 11 | attempt 9 with 3.2 pF from the gate line to the cascode gate | ringing, rises 97 to 318 ns |
+| 12 | degeneration switched off by a 1/16 replica of M1 above about 16 uA | settle_rise 127 ns, 57.9 degrees at code 0 |
+| 13 | attempt 12 with CC 1.8 pF and 48 kohm | settle_rise 108 ns, 55.4 degrees at code 0 at ff_hot; the boost amplifier's slew now limits the rise |
+| 14 | attempt 13 with an lvt follower that lifts the cascode gate to a threshold below the gate line during a rise | rises 68 to 88 ns at ff_hot; kept |
+| 15 | attempt 14 with a W 16 um slew-assist diode, with a 4 uA pre-bias, with CC 1 pF and 77 kohm, or with a 5 V diode from the gate line to IN | 108.8 ns; falls 195 to 370 ns; 52.0 degrees at code 0; 85.3 ns but about -2.5 uA of leakage into IN at code 255 when hot. None kept |
+
+Fix (attempt 14): the input amplifier (bretrim_outmirror_inamp) brings out its
+output folding node, and CC (1.8 pF) runs from IN to that node, whose voltage
+does not move with the code. The Miller zero resistor is gone, so a step puts no
+charge on a slow node. Each input transistor has 48 kohm in its source, which
+cuts the pair's gm to about a fifth while M1 carries only the pre-bias, and two
+lvt shunts bypass the resistors once a 1/16 replica of M1 carries more than one
+unit (about code 16 on that mirror). The follower XCFW lifts the cascode gate
+during a rise and is off at rest, where the cascode gate sits about 0.13 V below
+the gate line. On the whole core (schematic array) the input loop reads 55.3 to
+71.4 degrees at codes 0 and 1023 over the three corners, and the rises settle in
+68 to 88 ns at ff_hot, 44 to 71 ns at tt and 46 to 73 ns at ss_cold.
+
+Two effects of the new loop are left, both outside the specification's rows:
+
+- The rises overshoot. The worst of the four rises overshoots by 10.6 % at tt,
+  28.7 % at ss_cold and 9.5 % at ff_hot (transient.rise_overshoot_pct, read
+  from the transient runs of the attempt-14 circuit). At ss_cold the pin peaks at
+  8.4 mA for about 5 ns against 6.5 mA settled, a charge of about 10 pC. The
+  cause was not isolated. A 5 V diode from the gate line to IN cut the ff_hot
+  overshoot from 9.6 to 6.7 % but leaked into IN when hot (attempt 15), so no
+  fix is in yet.
+- The DC operating point of the whole core at ss_cold no longer converges by
+  dynamic gmin stepping and falls back to true gmin stepping, which made the old
+  DC compliance sweep take about 15 minutes. The transient sweeps of the dnl and
+  compliance benches start from one operating point and are not slowed. The
+  likely cause is the rail-to-rail SHUNT node, which was not tested.
 
 ## Settling read against a level that was still moving
 
