@@ -68,12 +68,14 @@ the pending list (signoff/pending).
 
 | Command | What it does |
 |---|---|
-| `.ci/run` | Main job: installs what is missing, builds the decoder netlist and the unit array, runs the tests, then `signoff run signoff/bretrim.toml` whole and prints signoff/pending |
+| `.ci/run` | Main job: installs what is missing, builds the decoder netlist, the unit array's netlist and its layout, runs the tests, then `signoff run` whole on each configuration in signoff/ and prints signoff/pending |
 | `make test` | Tests: builds from source, runs the project's own unit tests (pytest) and the decoder's self-checking bench in Icarus |
 
 Other targets: `make trim` runs the production trim search (code 1023, pin at
-1.5 V, binary search of TRIM) on the typical transistors, and `make signoff` runs
-the sign-off alone.
+1.5 V, binary search of TRIM) on the typical transistors, `make layout` writes the
+unit array's GDS into build/layout, `make layout-png` redraws doc/bretrim_array.png
+from it, `make crossings` runs the benches at the crossings of the specification's
+ranges (doc/crossings.md), and `make signoff` runs the sign-off of the macro alone.
 
 ## Layout of the repository
 
@@ -82,7 +84,9 @@ the sign-off alone.
 | spice/ | one analog block a file, and the top level bretrim.sp |
 | rtl/ | the decoder with its retiming register |
 | benches/ | ngspice decks and their post-processing |
-| tools/ | the code mapping, the trim search, the stability and wiring benches, the unit array generator |
+| layout/ | the unit array's layout script (klayout.db) and its picture script |
+| tools/ | the code mapping, the trim search, the stability and wiring benches, the unit array and dnl code generators |
 | tests/ | unit tests, the decoder's bench, test cases and planted faults |
-| signoff/ | the sign-off configuration, the limits and the pending list |
-| doc/ | design review table and design failures |
+| signoff/ | the sign-off configurations (the macro, and the drawn array of kind analog), the limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run outside CI |
+| doc/ | design review table, design failures, crossings and the array's picture |
