@@ -7,6 +7,22 @@ from benches import transient_post as post
 TAU = 20e-9
 
 
+def two_rises(shape, first, second):
+    """Waves with rises at 300 ns and 1200 ns, each shape(time since its edge, parameter), then full scale."""
+    time = [n * 1e-9 for n in range(2201)]
+    led = []
+    for t in time:
+        if t < 300e-9 or 1000e-9 <= t < 1200e-9:
+            led.append(0.2e-3)
+        elif t < 1000e-9:
+            led.append(shape(t - 300e-9, first))
+        elif t < 1900e-9:
+            led.append(shape(t - 1200e-9, second))
+        else:
+            led.append(25.6e-3)
+    return [time, led, [1e-3] * len(time), [0.7] * len(time)]
+
+
 def response(edge, start, stop, tau=TAU, until=1e-6, step=1e-9, delay=0.0):
     time = [n * step for n in range(int(until / step) + 1)]
     value = [start if t < edge + delay else stop + (start - stop) * math.exp(-(t - edge - delay) / tau) for t in time]
@@ -42,22 +58,8 @@ def test_flat_step_fails():
 
 @pytest.mark.parametrize("taus", [(10e-9, 30e-9), (30e-9, 10e-9)])
 def test_slowest_rise_in_either_order(taus):
-    step = 1e-9
-    time = [n * step for n in range(2001)]
-    led = []
-    for t in time:
-        if t < 300e-9:
-            led.append(0.2e-3)
-        elif t < 1000e-9:
-            led.append(6.6e-3 - 6.4e-3 * math.exp(-(t - 300e-9) / taus[0]))
-        elif t < 1200e-9:
-            led.append(0.2e-3)
-        elif t < 1800e-9:
-            led.append(6.6e-3 - 6.4e-3 * math.exp(-(t - 1200e-9) / taus[1]))
-        else:
-            led.append(25.6e-3)
-    waves = [time, led, [1e-3] * len(time), [0.7] * len(time)]
-    steps = [("rise", 300e-9, 990e-9), ("rise", 1200e-9, 1790e-9), ("full", 1800e-9, 2000e-9)]
+    waves = two_rises(lambda t, tau: 6.6e-3 - 6.4e-3 * math.exp(-t / tau), *taus)
+    steps = [("rise", 300e-9, 990e-9), ("rise", 1200e-9, 1790e-9), ("full", 1900e-9, 2200e-9)]
     found = post.figures(waves, steps, 1.8)
     assert found["settle_rise_ns"] == pytest.approx(30 * math.log(100), rel=0.02)
     assert found["settle_rise1_ns"] == pytest.approx(taus[0] * 1e9 * math.log(100), rel=0.02)
@@ -142,21 +144,7 @@ def test_monotonic_rise_has_no_overshoot():
 
 @pytest.mark.parametrize("slows", [(40e-9, 120e-9), (120e-9, 40e-9)])
 def test_slowest_tail_in_either_order(slows):
-    step = 1e-9
-    time = [n * step for n in range(2201)]
-    led = []
-    for t in time:
-        if t < 300e-9:
-            led.append(0.2e-3)
-        elif t < 1000e-9:
-            led.append(6.6e-3 - 6.4e-3 * 0.1 * math.exp(-(t - 300e-9) / slows[0]))
-        elif t < 1200e-9:
-            led.append(0.2e-3)
-        elif t < 1900e-9:
-            led.append(6.6e-3 - 6.4e-3 * 0.1 * math.exp(-(t - 1200e-9) / slows[1]))
-        else:
-            led.append(25.6e-3)
-    waves = [time, led, [1e-3] * len(time), [0.7] * len(time)]
+    waves = two_rises(lambda t, tau: 6.6e-3 - 6.4e-3 * 0.1 * math.exp(-t / tau), *slows)
     steps = [("rise", 300e-9, 700e-9), ("rise", 1200e-9, 1600e-9), ("full", 1900e-9, 2200e-9)]
     found = post.figures(waves, steps, 1.8)
     assert found["settle_tail_max_ns"] == pytest.approx(120, rel=0.02)
@@ -165,19 +153,7 @@ def test_slowest_tail_in_either_order(slows):
 
 @pytest.mark.parametrize("peaks", [(0.02, 0.08), (0.08, 0.02)])
 def test_largest_overshoot_in_either_order(peaks):
-    time = [n * 1e-9 for n in range(2201)]
-    led = []
-    for t in time:
-        first, second = t - 300e-9, t - 1200e-9
-        if t < 300e-9 or 1000e-9 <= t < 1200e-9:
-            led.append(0.0)
-        elif t < 1000e-9:
-            led.append(1e-3 * (1 + peaks[0] * math.exp(-first / 10e-9) * (first > 5e-9)))
-        elif t < 1900e-9:
-            led.append(1e-3 * (1 + peaks[1] * math.exp(-second / 10e-9) * (second > 5e-9)))
-        else:
-            led.append(25.6e-3)
-    waves = [time, led, [1e-3] * len(time), [0.7] * len(time)]
+    waves = two_rises(lambda t, peak: 0.2e-3 + 0.8e-3 * (1 + peak * math.exp(-t / 10e-9) * (t > 5e-9)), *peaks)
     steps = [("rise", 300e-9, 700e-9), ("rise", 1200e-9, 1600e-9), ("full", 1900e-9, 2200e-9)]
     found = post.figures(waves, steps, 1.8)
     assert found["rise_overshoot_pct"] == pytest.approx(8 * math.exp(-0.5), rel=0.05)
