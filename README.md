@@ -23,23 +23,26 @@ same mirror, so the DAC is monotonic whatever the four mirror ratios are.
 
 ## Results
 
-The table comes from the sign-off run of `.ci/run` in a clean clone on
-2026-12-23 that ended in SIGNOFF OPEN (2801 s on 8 cores). It simulated every block from its SPICE schematic (no layout is
-extracted yet) at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C),
-with ten fixed-seed mismatch samples a corner for dnl and handoff_step.
+The table comes from the sign-off run of `.ci/run` in a clean clone of commit
+fe7d488 on 2026-12-23, which ended in SIGNOFF OPEN for the macro and SIGNOFF PASS
+for the drawn array (1749 s on 8 cores). The unit array was simulated from its
+layout's extraction (capacitance only), and every other block from its SPICE
+schematic, at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C), with
+ten fixed-seed mismatch samples a corner for dnl and handoff_step. The commits
+after it change documents and the form of one test file only.
 
 | Row | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.267 LSB | ss_cold, sample 4 | met | schematic |
-| handoff_step | at least 0.2 LSB | 0.742 LSB | ss_cold, sample 5 | met | schematic (the row asks for the extracted array) |
-| fs_trimmed | -4 to 4 % | 0.418 % | ff_hot | met | schematic |
-| compliance | at most 1 % | 0.106 % | ff_hot | met | schematic |
-| settle_rise | at most 200 ns | 201.6 ns | ff_hot | pending | schematic |
-| settle_fall | at most 200 ns | 53.8 ns | ff_hot | met | schematic |
-| core_power | at most 4.5 mW | 2.95 mW | tt | met | schematic |
-| function_typical | -4 to 4 % | 0.674 % | tt | met | schematic |
-| function_corners | -10 to 10 % | 1.01 % | ss_cold | met | schematic |
-| stability | at least 45 deg | 38.2 deg | ff_hot, input loop at code 0 | pending | schematic |
+| dnl | at most 0.5 LSB | 0.232 LSB | ss_cold, sample 7 | met | extracted array |
+| handoff_step | at least 0.2 LSB | 0.800 LSB | ss_cold, sample 10 | met | extracted array |
+| fs_trimmed | -4 to 4 % | 0.462 % | ff_hot | met | extracted array |
+| compliance | at most 1 % | 0.106 % | ff_hot | met | extracted array |
+| settle_rise | at most 200 ns | 88.3 ns | ff_hot | met | extracted array |
+| settle_fall | at most 200 ns | 35.4 ns | ff_hot | met | extracted array |
+| core_power | at most 4.5 mW | 2.97 mW | tt | met | extracted array |
+| function_typical | -4 to 4 % | 1.86 % | tt | met | extracted array |
+| function_corners | -10 to 10 % | 3.21 % | ss_cold | met | extracted array |
+| stability | at least 45 deg | 55.3 deg | ff_hot, input loop at code 0 | met | extracted array |
 | model_agree_255 | at most 1 % | not measured | | pending, no model yet | |
 | model_agree_1023 | at most 1 % | not measured | | pending, no model yet | |
 | inl_model (stretch) | at most 1 LSB | not measured | | gates nothing | |
@@ -47,16 +50,23 @@ with ten fixed-seed mismatch samples a corner for dnl and handoff_step.
 | logic_checked | at least 1024 | 4138 | Icarus | met | RTL |
 | logic_reset | at most 0 | 0 | Icarus | met | RTL |
 | flow_setup, flow_hold, flow_violations, flow_derate | slack at least 0 ns, no violation, derate at least 5 % | not measured | | pending, no flow yet | |
-| function_wiring (own) | at most 0 misrouted | 0 | tt | met | schematic |
-| settle_rise_one_clock (own) | at most 200 ns | 175.5 ns | ff_hot | met | schematic |
-| settle_rise_two_clocks (own) | at most 200 ns | 193.5 ns | ff_hot | met | schematic |
+| function_wiring (own) | at most 0 misrouted | 0 | tt | met | extracted array |
+| settle_rise_one_clock (own) | at most 200 ns | 88.3 ns | ff_hot | met | extracted array |
+| settle_rise_two_clocks (own) | at most 200 ns | 82.3 ns | ff_hot | met | extracted array |
+| segment_error (own, array alone) | at most 0.25 LSB | 0.186 LSB | tt, sample 4 | met | extracted array |
 
-Figures that no row locks, from the same run: the pin carries 172 to 183 uA at
+"Extracted array" means the array from its layout and the other blocks from
+their schematics. The drawn array is 106.2 um by 337.6 um (35,865 um2) and passes
+DRC and LVS (signoff/bretrim_array.toml, doc/bretrim_array.png).
+
+Figures that no row locks, from the same run: the pin carries 169 to 187 uA at
 code 0 (the pre-bias, about 7 LSB), the least saturation margin in the PMOS stack
-is 0.072 V at ss_cold, the output cascode's gate headroom is 0.69 V at ss_cold,
-its substrate current at 3.6 V is 6.4 to 6.7 uA a mirror, and the pin sits at
-0.69 V at full scale at ss_cold. signoff/pending lists every open row and every
-part not built yet.
+is 0.026 V (ss_cold, sample 10), the output cascode's gate headroom is 0.69 V at
+ss_cold, its substrate current at 3.6 V is 6.4 to 6.7 uA a mirror, and the pin
+sits at 0.69 V at full scale at ss_cold. The worst rise overshoots by 12.9 % at
+tt, 32.6 % at ss_cold and 9.6 % at ff_hot, for a few nanoseconds
+(doc/failures.md). The crossings of the ranges are in doc/crossings.md.
+signoff/pending lists every open row and every part not built yet.
 
 ## Commands
 

@@ -51,7 +51,7 @@ margin at ss_hot. At 1.62 V and 85 C the unit's and cascode's overdrives grow
 while the supply stays low, and the margin reads 0.015 V and -0.014 V in the two
 samples. The dnl and handoff rows are still met there, because a device at the
 edge of saturation still passes its current. It is not mended yet and stands in
-signoff/pending (pmos-margin-ss-hot). The margin reads the input mirror's
+signoff/pending (pmos-margin). The margin reads the input mirror's
 cascode vdsat for every group, which overstates the narrow bit-0 and spare
 cascodes' vdsat by about 11 mV, so that figure errs low.
 

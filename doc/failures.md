@@ -147,7 +147,8 @@ Two effects of the new loop are left, both outside the specification's rows:
 
 - The rises overshoot. The worst of the four rises overshoots by 10.6 % at tt,
   28.7 % at ss_cold and 9.5 % at ff_hot (transient.rise_overshoot_pct, read
-  from the transient runs of the attempt-14 circuit). At ss_cold the pin peaks at
+  from the transient runs of the attempt-14 circuit, and 12.9, 32.6 and 9.6 %
+  in the CI run with the array extracted). At ss_cold the pin peaks at
   8.4 mA for about 5 ns against 6.5 mA settled, a charge of about 10 pC. The
   cause was not isolated. A 5 V diode from the gate line to IN cut the ff_hot
   overshoot from 9.6 to 6.7 % but leaked into IN when hot (attempt 15), so no
@@ -236,25 +237,22 @@ are long enough for every step to settle to its final level.
 
 ## Bench run times
 
-Wall time of each bench run in the first sign-off run of `.ci/run` on a clean
-clone (2026-12-23, 8 cores, up to eight ngspice runs at once, one thread each).
-That run ended in SIGNOFF FAIL for two faults of the configuration, both fixed
-since: a pending row for the stretch row inl_model, under which nothing fails,
-and the decoder bench's exit status 1 on mismatches, which sign-off reads as a
-run with no value, so the planted handoff fault raised an error in place of a
-failed row. No circuit changed after it. For dnl the time is the slowest of the
-ten samples.
+Span of each run's files in the sign-off run of `.ci/run` on a clean clone of
+commit fe7d488 (2026-12-23, 8 cores, up to eight ngspice runs at once, one thread
+each), with the array extracted. For dnl the time is the slowest of the ten
+samples.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dnl (10 samples) | 351 s | 483 s | 413 s |
-| compliance | 285 s | 419 s | 311 s |
-| transient | 249 s | 261 s | 257 s |
-| stability | 355 s | 494 s | 361 s |
-| trim | 55 s | 62 s | 60 s |
-| wiring | 343 s | not run | not run |
-| logic | 1 s | no corner | no corner |
+| dnl (10 samples) | 88 s | 95 s | 88 s or less |
+| compliance | 50 s | 99 s | 64 s |
+| transient | 409 s | 412 s | 435 s |
+| stability | 467 s | 855 s | 441 s |
+| trim | 94 s | 111 s | 102 s |
+| wiring | 484 s | not run | not run |
 
-The rows took 2080 s and the three planted faults 598 s. The whole of `.ci/run`
-took 2682 s. The run after the fixes, which ended in SIGNOFF OPEN, took 2801 s
-(rows 2256 s, faults 541 s).
+The rows took 1218 s and the three planted faults 505 s; the array's own
+configuration took under a minute. The whole of `.ci/run` took 1749 s, against
+2508 to 2801 s for the first circuit, where dnl alone took 351 to 483 s a sample.
+Stability at ss_cold is now the longest single run, because the whole core's
+operating point there falls back to true gmin stepping.
