@@ -136,8 +136,10 @@ reading of the first circuit's waveforms added R15. No limit was eased.
        IN with RZ x CC near 150 ns. A pre-bias of 4 uA only halves RZ and leaves
        a 6 % tail that needs 135 ns to reach 1 %.
      - serious
-     - The charge is cut at its source in the input loop's compensation, and
-       the pre-bias stays an adjunct (doc/failures.md, input loop).
+     - CC runs from IN to the input amplifier's folding node, whose voltage
+       does not move with the code, so no zero resistor is charged. The input
+       pair is degenerated while M1 carries less than about 16 uA, for the
+       margin at code 0. The pre-bias stays at 2 uA (doc/failures.md).
      - rows stability and settle_rise at every corner; crossings
        (doc/crossings.md)
    * - R12
@@ -173,9 +175,10 @@ reading of the first circuit's waveforms added R15. No limit was eased.
      - The settled level is carried from the last three 50 ns block means of
        the window to their limit, so a tail slower than the window is judged
        against where it ends. A tail too slow to carry on reads the whole
-       window.
+       window, unless the last blocks move by less than a tenth of the band.
      - tests of benches/transient_post.py on a two-exponential signal;
-       transient.settle_tail_max_ns printed at every corner
+       transient.settle_tail_max_ns and transient.end_drift_max_pct printed at
+       every corner
    * - R16
      - The settling budget added to 165 ns against a 150 ns target, and the
        block bench ranked settling three times too fast.
