@@ -31,9 +31,9 @@ later changed is noted in the fix column and described in doc/failures.md.
        the gate line's 3 pF pole below crossover.
      - serious
      - Miller compensation with the kit's MIM capacitor and poly resistor, sized
-       from the 2 uA pre-bias to 258 uA. The margin is 59 to 61 degrees at tt
-       and ss_cold but 38 degrees at ff_hot and code 0, which stays pending
-       (doc/failures.md).
+       from the 2 uA pre-bias to 258 uA. It left 38 degrees at ff_hot and code 0
+       and was replaced by indirect compensation (R11), which reads 55 to 71
+       degrees over the three corners (doc/failures.md).
      - row stability (Tian probe of all twelve loops at codes 0 and 1023);
        settle_fall at every corner
    * - R3
