@@ -23,7 +23,7 @@ XIN VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBP VCP VRI bretrim_inmirror
 XAR VDD 0 VBP VCP S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 B0 B1 B2 B3 B4 B5 SPARE bretrim_array
 
 * SWITCH SOURCES
-* Every group output is held where an on switch holds it at tt (about 0.6 V),
+* Every group output is held near where an on switch holds it at tt (0.6 V, an estimate),
 * each through 100 ohm and a zero-volt sense source.
 VSRC NSRC 0 {vsrc}
 VMS1 NSRC MS1 0
