@@ -72,7 +72,9 @@ end
 * unsettled sweep fails the row.
 tran 1m 118m 0 1m
 let pin = -i(vpin)
-linearize pin
+let pin_voltage = v(iled)
+linearize pin pin_voltage
+wrdata compliance_sweep.txt pin_voltage pin
 let fs_max = vecmax(pin)
 let fs_min = vecmin(pin)
 let midway = pin[1,117]

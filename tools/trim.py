@@ -106,10 +106,26 @@ def standalone_files(folder, process):
     return header, netlist
 
 
+def sweep(header, netlist, folder):
+    """Full scale at every TRIM code at the search conditions, for the datasheet's curve."""
+    lines = [f"# full scale at code 1023, pin at {FORCED_PIN} V, {SEARCH_VDD} V, {SEARCH_TEMP} C; written by tools/trim.py --sweep"]
+    try:
+        for trim in range(1 << BITS):
+            current = run(deck(trim, SEARCH_VDD, header, netlist, temp=SEARCH_TEMP), folder, f"sweep_{trim:02d}")
+            lines.append(f"{trim} {current:.9g}")
+            print(f"# TRIM {trim:2d}: {current * 1e3:.4f} mA", flush=True)
+    except (TrimError, subprocess.TimeoutExpired) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    (folder / "sweep.txt").write_text("\n".join(lines) + "\n")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--process", default="tt", help="process corner when run outside sign-off")
     parser.add_argument("--folder", default="build/trim", help="run folder when run outside sign-off")
+    parser.add_argument("--sweep", action="store_true", help="full scale at every TRIM code, outside sign-off, into FOLDER/sweep.txt")
     args = parser.parse_args(argv)
 
     if "SIGNOFF_HEADER" in os.environ:
@@ -121,6 +137,9 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist = standalone_files(folder, args.process)
         vdd, temp, vled = SEARCH_VDD, SEARCH_TEMP, 3.6
+
+    if args.sweep:
+        return sweep(header, netlist, folder)
 
     try:
         code, steps = search(lambda trim: run(deck(trim, SEARCH_VDD, header, netlist, temp=SEARCH_TEMP), folder, f"search_{trim:02d}"))

@@ -1,0 +1,75 @@
+import pytest
+
+from tools import plots
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_linearity_of_a_known_sweep():
+    # ideal except code 512, which is 0.3 LSB high
+    currents = [code * 25e-6 for code in range(1024)]
+    currents[512] += 0.3 * 25e-6
+    dnl, inl = plots.linearity(currents)
+    assert inl[512] == pytest.approx(0.3)
+    assert inl[511] == pytest.approx(0.0, abs=1e-9)
+    assert dnl[511] == pytest.approx(0.3)
+    assert dnl[512] == pytest.approx(-0.3)
+
+
+def test_linearity_rejects_a_falling_sweep():
+    with pytest.raises(plots.PlotError):
+        plots.linearity([1e-3 - code * 1e-6 for code in range(1024)])
+
+
+def test_compliance_sweep_columns(tmp_path):
+    path = write(tmp_path, "sweep.txt", "0 0.7 0 0.0258\n0.001 0.75 0.001 0.0259\n")
+    volts, amps = plots.read_compliance(path)
+    assert volts == [0.7, 0.75]
+    assert amps == [0.0258, 0.0259]
+
+
+@pytest.mark.parametrize("text", ["", "0 0.7 0 zero\n", "0 0.7 0.001 0.0258\n", "0 0.7 0\n"])
+def test_compliance_sweep_garbled(tmp_path, text):
+    with pytest.raises(plots.PlotError):
+        plots.read_compliance(write(tmp_path, "sweep.txt", text))
+
+
+def test_trim_sweep_needs_every_code(tmp_path):
+    good = "".join(f"{code} {20e-3 + code * 1e-4}\n" for code in range(32))
+    codes, amps = plots.read_trim_sweep(write(tmp_path, "good.txt", "# header\n" + good))
+    assert codes[-1] == 31 and amps[31] == pytest.approx(23.1e-3)
+    short = "".join(f"{code} 0.02\n" for code in range(31))
+    with pytest.raises(plots.PlotError):
+        plots.read_trim_sweep(write(tmp_path, "short.txt", short))
+
+
+def test_model_sweep_order(tmp_path):
+    swapped = [f"{code} {code * 25e-6}" for code in range(1024)]
+    swapped[3], swapped[4] = swapped[4], swapped[3]
+    with pytest.raises(plots.PlotError):
+        plots.read_model_sweep(write(tmp_path, "model.txt", "\n".join(swapped)))
+
+
+def step(delay):
+    """A rise from 0 to 1 mA at 100 ns and back at 600 ns, first order with the given time constant."""
+    import math
+    time = [n * 1e-9 for n in range(1101)]
+    led = []
+    for t in time:
+        if t < 100e-9:
+            led.append(0.0)
+        elif t < 600e-9:
+            led.append(1e-3 * (1 - math.exp(-(t - 100e-9) / delay)))
+        else:
+            led.append(led[599] * math.exp(-(t - 600e-9) / delay))
+    return [time, led, led, led], [("rise", 100e-9, 600e-9), ("fall", 600e-9, 1100e-9)]
+
+
+def test_slowest_rise_either_order():
+    fast, slow = step(10e-9), step(30e-9)
+    assert plots.slowest_rise({"tt": fast, "ff_hot": slow}) == "ff_hot"
+    assert plots.slowest_rise({"tt": slow, "ff_hot": fast}) == "tt"
