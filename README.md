@@ -93,6 +93,7 @@ ranges (doc/crossings.md), and `make signoff` runs the sign-off of the macro alo
 |---|---|
 | spice/ | one analog block a file, and the top level bretrim.sp |
 | rtl/ | the decoder with its retiming register |
+| flow/ | the decoder's ORFS configuration, SDC, flow script and report parser |
 | benches/ | ngspice decks and their post-processing |
 | layout/ | the unit array's layout script (klayout.db) and its picture script |
 | tools/ | the code mapping, the trim search, the stability and wiring benches, the unit array and dnl code generators |
