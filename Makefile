@@ -21,6 +21,12 @@ decoder: $(BUILD)/bretrim_decoder.sp
 $(BUILD)/bretrim_decoder.sp: rtl/bretrim_decoder.sv scripts/synth_decoder.sh scripts/yosys_json_to_spice.py
 	bash scripts/synth_decoder.sh
 
+# DECODER FLOW
+# RTL to routed GDS in build/flow, then the routed design's slack, violations and derate.
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
 # UNIT ARRAY
 # spice/bretrim_array.sp is committed; sign-off compares it with this fresh copy.
 $(BUILD)/bretrim_array.sp: tools/gen_array.py
