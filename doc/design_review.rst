@@ -155,10 +155,11 @@ reading of the first circuit's waveforms added R15. No limit was eased.
        set, because the platform defines no slow or fast Liberty, and it
        applies no derate.
      - serious
-     - The design's flow configuration sets both Liberty lists and the SDC
-       sets the 5 % derate, read back from the timer.
-     - rows flow_setup, flow_hold, flow_violations and flow_derate (not built
-       yet, listed in signoff/pending)
+     - The design's flow configuration (flow/config.mk) sets both Liberty
+       lists, with ss_n40C_1v60 as the slow one because the cells are slower
+       cold than hot at 1.60 V, and the SDC sets the 5 % derate, which the
+       flow bench reads back from the timer's own write_sdc.
+     - rows flow_setup, flow_hold, flow_violations and flow_derate
    * - R14
      - The model, the flow, DRC, LVS, extraction and two new faults take the
        whole run from 42 to about 55 minutes.
