@@ -13,13 +13,12 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tools import mapping  # noqa: E402
+from tools import mapping, ngspice  # noqa: E402
 
 # LOOPS
 # (block, loop, instance, node index, side): the instance's node is cut from the
@@ -231,15 +230,10 @@ def main(argv=None):
     margins = {}
     try:
         for code in codes:
-            (folder / f"stability_{code}.sp").write_text(deck(code, header, netlist, vdd, vled))
-            done = subprocess.run(["ngspice", "-b", f"stability_{code}.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
-            log = done.stdout + done.stderr
-            (folder / f"stability_{code}.log").write_text(log)
-            if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|aborted", log):
-                raise StabilityError(f"ngspice failed, see {folder / f'stability_{code}.log'}")
+            ngspice.run(deck(code, header, netlist, vdd, vled), folder, f"stability_{code}", timeout=3600)
             for label, _, _ in probes():
                 margins[f"{label}_{code}".lower()] = phase_margin(*read_loop(folder / f"loop_{code}_{label}.txt"))
-    except (OSError, StabilityError) as error:
+    except (OSError, StabilityError, ngspice.SimulationError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
     print(f"pm_min_deg = {min(margins.values()):.4g}")

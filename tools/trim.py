@@ -8,14 +8,12 @@ last code and its upper neighbour lies closer to 25.6 mA.
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tools import mapping  # noqa: E402
+from tools import mapping, ngspice  # noqa: E402
 
 TARGET = 25.6e-3  # A
 BITS = 5
@@ -23,8 +21,7 @@ FORCED_PIN = 1.5  # V, the tester's forced pin voltage
 SEARCH_VDD, SEARCH_TEMP = 1.8, 27
 
 
-class TrimError(Exception):
-    pass
+TrimError = ngspice.SimulationError
 
 
 def search(measure, target=TARGET, bits=BITS):
@@ -75,35 +72,15 @@ def deck(trim, vdd, header, netlist, temp=None, vled=None):
 
 
 def run(text, folder, name):
-    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
-    deck_path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True, timeout=900)
-    log_path.write_text(done.stdout + done.stderr)
-    return parse_current(done.stdout + done.stderr, done.returncode, log_path)
+    return parse_current(ngspice.run(text, folder, name), 0, folder / f"{name}.log")
 
 
 def parse_current(log, returncode, where="ngspice"):
-    if returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|aborted|Timestep too small", log):
-        raise TrimError(f"ngspice failed, see {where}")
-    found = re.findall(r"(?m)^pin_current = (\S+)\s*$", log)
-    if len(found) != 1:
-        raise TrimError(f"no pin current in {where}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise TrimError(f"pin current {found[0]!r} in {where} is not a number") from None
+    ngspice.check(log, returncode, where)
+    value = ngspice.printed(log, "pin_current", where)
     if not 0 < value < 1:
         raise TrimError(f"pin current {value:g} A in {where} is not a sinking current below 1 A")
     return value
-
-
-def standalone_files(folder, process):
-    """Header and netlist for runs outside sign-off."""
-    header, netlist = folder / "header.spice", folder / "cells.spice"
-    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n")
-    blocks = ["inmirror", "array", "switches", "dumpreg", "outmirror"]
-    netlist.write_text("".join((ROOT / "spice" / f"bretrim_{block}.sp").read_text() for block in blocks))
-    return header, netlist
 
 
 def main(argv=None):
@@ -119,13 +96,13 @@ def main(argv=None):
     else:
         folder = Path(args.folder)
         folder.mkdir(parents=True, exist_ok=True)
-        header, netlist = standalone_files(folder, args.process)
+        header, netlist = ngspice.standalone_files(folder, args.process)
         vdd, temp, vled = SEARCH_VDD, SEARCH_TEMP, 3.6
 
     try:
         code, steps = search(lambda trim: run(deck(trim, SEARCH_VDD, header, netlist, temp=SEARCH_TEMP), folder, f"search_{trim:02d}"))
         full = run(deck(code, vdd, header, netlist, temp=temp, vled=vled), folder, "corner")
-    except (TrimError, subprocess.TimeoutExpired) as error:
+    except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     for trial, current in steps:

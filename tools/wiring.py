@@ -9,14 +9,12 @@ sinks, which are compared with the mapping's units plus each node's 2 uA bias le
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tools import mapping  # noqa: E402
+from tools import mapping, ngspice  # noqa: E402
 
 CODES = [0, 1, 2, 4, 8, 16, 32, 63] + [code for k in range(1, 16) for code in (64 * k, 64 * k + 63)]
 PERIOD = 100e-9
@@ -130,14 +128,10 @@ def main():
     except KeyError as missing:
         print(f"wiring: sign-off sets {missing}; run it as a sign-off bench", file=sys.stderr)
         return 1
-    (folder / "wiring.sp").write_text(deck(header, netlist, vdd, vled))
-    done = subprocess.run(["ngspice", "-b", "wiring.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
-    (folder / "wiring.log").write_text(done.stdout + done.stderr)
     try:
-        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|aborted|Timestep too small", done.stdout + done.stderr):
-            raise WiringError(f"ngspice failed, see {folder / 'wiring.log'}")
+        ngspice.run(deck(header, netlist, vdd, vled), folder, "wiring", timeout=3600)
         misrouted, checked, worst = check(read_waves((folder / "wiring_wave.txt").read_text(), len(PROBES)))
-    except (OSError, WiringError) as error:
+    except (OSError, WiringError, ngspice.SimulationError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
     print(f"misrouted = {misrouted}")
