@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup decoder array layout layout-png test logic pytest trim crossings signoff clean
+.PHONY: all setup decoder array layout layout-png test logic pytest trim crossings inl signoff clean
 
 all: decoder $(BUILD)/bretrim_array.sp layout
 
@@ -69,6 +69,19 @@ crossings: setup all
 	  --corner $(CROSSINGS) --samples 2 --out $(BUILD)/crossings/benches
 	signoff sim crossings/bretrim.toml stability_codes \
 	  --corner $(SIGNOFF_CORNERS) --out $(BUILD)/crossings/codes
+
+# MODEL INL
+# Outside CI: the model over all codes at ten mismatch samples of each sign-off
+# corner, from block parameters measured on the transistors of each run, with
+# the worst INL and DNL kept in doc/inl.md. INL_SAMPLES, INL_CORNERS and INL_DOC
+# shorten a trial run.
+INL_SAMPLES ?= 10
+INL_CORNERS ?= $(SIGNOFF_CORNERS)
+INL_DOC ?= doc/inl.md
+
+inl: setup all
+	signoff sim signoff/bretrim.toml model --corner $(INL_CORNERS) --samples $(INL_SAMPLES) --out $(BUILD)/inl
+	$(PYTHON) tools/inl_table.py $(BUILD)/inl/spec/model $(INL_DOC)
 
 # SIGN-OFF
 signoff: setup all

@@ -85,7 +85,9 @@ Other targets: `make trim` runs the production trim search (code 1023, pin at
 1.5 V, binary search of TRIM) on the typical transistors, `make layout` writes the
 unit array's GDS into build/layout, `make layout-png` redraws doc/bretrim_array.png
 from it, `make crossings` runs the benches at the crossings of the specification's
-ranges (doc/crossings.md), and `make signoff` runs the sign-off of the macro alone.
+ranges (doc/crossings.md), `make inl` runs the model bench at ten mismatch samples
+of each sign-off corner and writes the worst INL and DNL into doc/inl.md, and
+`make signoff` runs the sign-off of the macro alone.
 
 ## Layout of the repository
 
@@ -95,7 +97,7 @@ ranges (doc/crossings.md), and `make signoff` runs the sign-off of the macro alo
 | rtl/ | the decoder with its retiming register |
 | benches/ | ngspice decks and their post-processing |
 | layout/ | the unit array's layout script (klayout.db) and its picture script |
-| tools/ | the code mapping, the trim search, the stability and wiring benches, the unit array and dnl code generators |
+| tools/ | the code mapping, the shared ngspice runner, the trim search, the stability, wiring and model benches, the INL table, the unit array and dnl code generators |
 | tests/ | unit tests, the decoder's bench, test cases and planted faults |
 | signoff/ | the sign-off configurations (the macro, and the drawn array of kind analog), the limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
