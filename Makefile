@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup decoder array layout layout-png test logic pytest trim crossings inl signoff clean
+.PHONY: all setup decoder array layout layout-png test logic pytest trim crossings inl plots signoff clean
 
 all: decoder $(BUILD)/bretrim_array.sp layout
 
@@ -88,6 +88,19 @@ INL_DOC ?= doc/inl.md
 inl: setup all
 	signoff sim signoff/bretrim.toml model --corner $(INL_CORNERS) --samples $(INL_SAMPLES) --out $(BUILD)/inl
 	$(PYTHON) tools/inl_table.py $(BUILD)/inl/spec/model $(INL_DOC)
+
+# DATASHEET CURVES
+# Outside CI. matplotlib is fetched into build/ for this target alone. The
+# settling, compliance and trim runs are the benches' own, and the linearity
+# curves are the tt samples of `make inl`.
+PLOTS := $(BUILD)/plots
+
+plots: inl
+	$(PYTHON) -m pip install -q --target $(PLOTS)/python matplotlib
+	signoff sim signoff/bretrim.toml transient compliance --corner $(SIGNOFF_CORNERS) --out $(PLOTS)/benches
+	$(PYTHON) tools/trim.py --sweep --folder $(PLOTS)/trim
+	PYTHONPATH=$(PLOTS)/python $(PYTHON) tools/plots.py --benches $(PLOTS)/benches/spec \
+	  --trim $(PLOTS)/trim/sweep.txt --inl $(BUILD)/inl/spec/model --out doc/plots
 
 # SIGN-OFF
 signoff: setup all

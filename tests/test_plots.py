@@ -9,22 +9,6 @@ def write(tmp_path, name, text):
     return path
 
 
-def test_linearity_of_a_known_sweep():
-    # ideal except code 512, which is 0.3 LSB high
-    currents = [code * 25e-6 for code in range(1024)]
-    currents[512] += 0.3 * 25e-6
-    dnl, inl = plots.linearity(currents)
-    assert inl[512] == pytest.approx(0.3)
-    assert inl[511] == pytest.approx(0.0, abs=1e-9)
-    assert dnl[511] == pytest.approx(0.3)
-    assert dnl[512] == pytest.approx(-0.3)
-
-
-def test_linearity_rejects_a_falling_sweep():
-    with pytest.raises(plots.PlotError):
-        plots.linearity([1e-3 - code * 1e-6 for code in range(1024)])
-
-
 def test_compliance_sweep_columns(tmp_path):
     path = write(tmp_path, "sweep.txt", "0 0.7 0 0.0258\n0.001 0.75 0.001 0.0259\n")
     volts, amps = plots.read_compliance(path)

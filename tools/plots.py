@@ -9,10 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import transient_post  # noqa: E402
+from tools import model  # noqa: E402
 
 FULL_SCALE = 25.6e-3  # A
 TRIM_RANGE = 0.04  # the specification's full-scale band after trim
 CORNERS = ("tt", "ss_cold", "ff_hot")
+MODEL_SWEEP = "currents_trim16_vpin1.5.txt"  # tools/model.py's listing at the default trim and pin
 
 
 class PlotError(Exception):
@@ -57,21 +59,11 @@ def read_trim_sweep(path):
 
 
 def read_model_sweep(path):
-    """Pin current at every code from the model's testbench: 'code current', codes 0 to 1023 in order."""
-    rows = numbers(Path(path).read_text(), 2, path)
-    if [row[0] for row in rows] != list(range(1024)):
-        raise PlotError(f"{path} does not hold codes 0 to 1023 in order")
-    return [row[1] for row in rows]
-
-
-def linearity(currents):
-    """(dnl, inl) in LSB per code, against the line through codes 0 and 1023."""
-    lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
-    if not lsb > 0:
-        raise PlotError("the sweep does not rise from code 0 to code 1023")
-    dnl = [(b - a) / lsb - 1 for a, b in zip(currents, currents[1:])]
-    inl = [(current - currents[0]) / lsb - code for code, current in enumerate(currents)]
-    return dnl, inl
+    """Pin current at every code from one model run's `code current` listing."""
+    try:
+        return model.parse_currents(Path(path).read_text(), str(path))
+    except model.ModelError as error:
+        raise PlotError(str(error)) from None
 
 
 def read_transient(folder):
@@ -157,9 +149,8 @@ def draw_trim(pyplot, codes, amps, path, source):
 def draw_linearity(pyplot, samples, path, source):
     fig, (top, bottom) = pyplot.subplots(2, 1, figsize=(7.0, 4.6), dpi=100, sharex=True)
     for currents in samples:
-        dnl, inl = linearity(currents)
-        top.plot(range(1, 1024), dnl, linewidth=0.4)
-        bottom.plot(range(1024), inl, linewidth=0.6)
+        top.plot(range(1, 1024), model.dnl_lsb(currents), linewidth=0.4)
+        bottom.plot(range(1024), model.inl_lsb(currents), linewidth=0.6)
     top.set_ylabel("DNL (LSB)")
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("code")
@@ -172,7 +163,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--benches", type=Path, required=True, help="signoff sim's spec folder with transient and compliance runs")
     parser.add_argument("--trim", type=Path, required=True, help="sweep.txt of tools/trim.py --sweep")
-    parser.add_argument("--inl", type=Path, required=True, help="folder whose model_trim16.txt files are the model's sweeps")
+    parser.add_argument("--inl", type=Path, required=True, help="signoff sim's folder of model bench runs; the tt samples are drawn")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     args = parser.parse_args(argv)
 
@@ -180,12 +171,12 @@ def main(argv=None):
         runs = {corner: read_transient(args.benches / "transient" / corner) for corner in CORNERS}
         sweeps = {corner: read_compliance(args.benches / "compliance" / corner / "compliance_sweep.txt") for corner in CORNERS}
         codes, amps = read_trim_sweep(args.trim)
-        models = sorted(args.inl.rglob("model_trim16.txt"))
+        models = sorted(args.inl.glob(f"tt_sample_*/model/{MODEL_SWEEP}"))
         if not models:
             raise PlotError(f"no model sweeps under {args.inl}")
         samples = [read_model_sweep(path) for path in models]
         worst = slowest_rise(runs)
-    except (OSError, PlotError, transient_post.BadInput) as error:
+    except (OSError, PlotError, model.ModelError, transient_post.BadInput) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
@@ -195,7 +186,7 @@ def main(argv=None):
     draw_settling(pyplot, runs, worst, args.out / "settling.png", f"benches/transient.sp at tt and {worst}")
     draw_compliance(pyplot, sweeps, args.out / "compliance.png", "benches/compliance.sp")
     draw_trim(pyplot, codes, amps, args.out / "trim.png", "tools/trim.py --sweep at tt, 1.8 V, 27 C")
-    draw_linearity(pyplot, samples, args.out / "linearity.png", f"the model bench, {len(samples)} runs")
+    draw_linearity(pyplot, samples, args.out / "linearity.png", f"the model bench, {len(samples)} mismatch samples at tt")
     print(f"plots: {args.out}, settling at tt and {worst}, {len(samples)} model sweeps")
     return 0
 
