@@ -235,6 +235,34 @@ The decoder's gate-level netlist alone took 8 minutes for 1.8 us at tt. The
 first transient timeline of 6.3 us was cut to 3.6 us with 400 ns windows, which
 are long enough for every step to settle to its final level.
 
+## Model INL over the stretch goal
+
+The model bench's ten mismatch samples at tt give |INL| of 1.6 to 7.8 LSB over
+all codes, against the specification's stretch goal of 1 LSB (helper run of
+`signoff sim signoff/bretrim.toml model --corner tt` on the extracted array).
+DNL stays at 0.11 to 0.22 LSB. The cause is the spread of the four output
+mirrors' ratios: each ratio has a sigma of 1.3 to 1.7 % (sample 7 reads 24.69 to
+25.86), and a mirror whose ratio is 1.5 % off moves each of its 256 codes by up
+to about 4 LSB against the line through the ends. With the four ratios of samples 2 and 7
+set to their mean and everything else kept, the model's INL falls to 0.15 and
+0.21 LSB, and equal pre-biases change nothing.
+
+Meeting 1 LSB would need mirror ratios that match about five times better, that
+is about 25 times the gate area of M1 and M2, which would move the input loop's
+poles and the rise time. The stretch goal gates nothing, so the mirrors were
+left as they are. Mirror handoff keeps the DAC monotonic whatever the ratios
+are, which the dnl and handoff_step rows show on the transistors.
+
+## Model agreement at the ends of the trim range
+
+The model's largest error against the whole core is at TRIM 31, where the core
+gives 0.26 to 0.31 % less current than the trim law 128/(144 - TRIM) predicts
+from the block parameters at TRIM 16. At TRIM 16 and 0 the error is at most
+0.10 %. The likely cause, not checked by a run of its own, is that the series
+stacks which build 1/8, 1/4 and 1/2 of a unit pass slightly less than their
+share, so the diode keeps a little more than the law counts. The error is well
+inside the 1 % limit, so the law was kept as the circuit is designed.
+
 ## Bench run times
 
 Span of each run's files in the sign-off run of `.ci/run` on a clean clone of
