@@ -69,12 +69,12 @@ XRR  NR  VRI VSS sky130_fd_pr__res_high_po_0p35 l=2 $ isolates VRI's bypass from
 XRV  NR  VSS VSS sky130_fd_pr__res_high_po_0p35 l=125 $ about 120 kohm, VRI near 0.4 V
 XCV  VRI VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds VRI against the amplifiers' kick
 
-* VCP: a weak lvt diode at 4 uA sits about 0.4 V deeper than the array
-* cascodes at their density, which leaves each unit about 0.4 V of Vsd.
+* VCP: a weak lvt diode sits 0.4 to 0.55 V deeper than the array cascodes at
+* their density, which leaves each unit that much Vsd.
 XL2  NB  IREF VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ four units
 XNB  NB  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink diode
 XNC  VCP NB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA sink
-XDC  VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sets VCP
+XDC  VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets VCP; W/L sized so that unit and cascode share the headroom at 1.62 V evenly
 XCC  VCP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends
 

@@ -46,12 +46,13 @@ mismatch samples were stopped for time at all crossings but ss_hot, so the
 transient column holds the nominal draw there. One stability sample at
 ss_cold_low_rc was stopped too.
 
-The one figure that falls short of the plan is the PMOS stack's saturation
-margin at ss_hot. At 1.62 V and 85 C the unit's and cascode's overdrives grow
-while the supply stays low, and the margin reads 0.015 V and -0.014 V in the two
-samples. The dnl and handoff rows are still met there, because a device at the
-edge of saturation still passes its current. It is not mended yet and stands in
-signoff/pending (pmos-margin). The margin reads the input mirror's
+The one figure that fell short of the plan is the PMOS stack's saturation
+margin at ss_hot, 0.015 V and -0.014 V in the two samples. The dnl and handoff
+rows were still met there, because a device at the edge of saturation still
+passes its current. The cascodes limited, because VCP stayed near 0.2 V at
+1.62 V. The VCP diode was widened since, and the dnl bench alone then read
+0.069 V at ss_hot, 0.157 V at ff_hot_low_supply and 0.093 V at ss_cold_low_rc
+(doc/failures.md). The margin reads the input mirror's
 cascode vdsat for every group, which overstates the narrow bit-0 and spare
 cascodes' vdsat by about 11 mV, so that figure errs low.
 

@@ -235,6 +235,73 @@ The decoder's gate-level netlist alone took 8 minutes for 1.8 us at tt. The
 first transient timeline of 6.3 us was cut to 3.6 us with 400 ns windows, which
 are long enough for every step to settle to its final level.
 
+## PMOS stack margin at 1.62 V
+
+The plan gives every unit, cascode and switch of the PMOS stack at least 0.05 V
+of saturation margin (R3). The dnl bench read -0.014 and 0.015 V at the crossing
+ss_hot (ss, 1.62 V, 85 C, two samples), and the CI run read 0.026 V at ss_cold
+(sample 10). The dnl and handoff rows were met at both.
+
+Node voltages from the dnl bench, with VCP, VRI and the dump nodes saved as well,
+show that the cascode limits at both ss corners and the unit never does:
+
+| Corner, sample | VCP | ND | Group source | Switch source | Unit margin | Cascode margin |
+|---|---|---|---|---|---|---|
+| ss_hot, 2 | 0.215 V | 0.996 V | 1.041 V | 0.747 V | 0.185 V | -0.014 V (bit 1) |
+| ss_hot, 1 | 0.226 V | 1.017 V | 1.040 V | 0.740 V | 0.187 V | 0.015 V (bit 1) |
+| ss_cold, 2 | 0.189 V | 1.092 V | 1.111 V | 0.851 V | 0.177 V | 0.054 V (bit 3) |
+| tt, 2 | 0.412 V | 1.178 V | 1.172 V | 0.710 V | 0.260 V | 0.231 V (bit 3) |
+| ff_hot, 1 | 0.710 V | 1.329 V | 1.318 V | 0.576 V | 0.283 V | 0.430 V (bit 2) |
+
+- The switch's gate is at ground when it is on, so its source sits at its own
+  Vsg: 0.72 to 0.75 V at ss_hot and 0.84 to 0.85 V at ss_cold at the segment's
+  density. With about 0.22 V across it, the switch is near triode at ss_hot,
+  and its source follows its drain. In sample 2, D3 and IN3 sit at 0.52 V against
+  a VRI of 0.48 V at code 0, which costs the groups of mirrors 2 and 3 about
+  20 mV.
+- What is left between VDD and the switch source, less both saturation voltages,
+  is 0.17 V at ss_hot and 0.23 V at ss_cold.
+- VCP is VDD less the Vsg of XDC (W 0.5 L 4), 1.39 to 1.43 V at both ss
+  corners, so VCP stayed near 0.2 V at 1.62 V. XNC was in triode there and sank
+  about 2.7 uA (nominal run). The group sources sat one cascode Vsg above VCP,
+  near 1.04 V, which gave the unit nearly all of the headroom. At ff_hot VCP
+  rises with the supply, so the cascodes there hold 0.4 V.
+
+Fix: XDC is W 1.5 L 8, 1.5 times the old W/L and six times its area, so VCP
+mismatch shrinks too. In a nominal run of the input mirror with one segment's
+stack, VCP rises by 0.09 to 0.13 V over the three corners, each unit keeps
+0.42 V (ss_cold) to 0.56 V (ff_hot) of Vsd, and XNC sinks 3.1 uA. That run gave
+0.115 and 0.093 V (unit, cascode) at ss_hot and 0.099 and 0.145 V at ss_cold,
+the best balance of five sizes from W 0.5 L 4 to W 2 L 8. The drawn array and the
+switch row are unchanged. With the array extracted and two mismatch samples:
+
+| Corner | PMOS margin before | After | dnl after | handoff_step after |
+|---|---|---|---|---|
+| ss_hot (crossing) | -0.014 V | 0.069 V (bit-1 cascode) | 0.149 LSB | 0.888 LSB |
+| ss_cold | 0.054 V | 0.092 V (segment-13 unit) | 0.194 LSB | 0.852 LSB |
+| tt | 0.231 V | 0.137 V (segment-13 unit) | 0.164 LSB | 0.875 LSB |
+| ff_hot | 0.283 V | 0.179 V (segment-13 unit) | 0.144 LSB | 0.891 LSB |
+| ff_hot_low_supply (crossing) | 0.068 V | 0.157 V | 0.148 LSB | 0.888 LSB |
+| ss_cold_low_rc (crossing) | 0.060 V | 0.093 V | 0.192 LSB | 0.854 LSB |
+
+The figures before are from the same two samples, except at the two crossings on
+the last lines, which come from doc/crossings.md. Side effects:
+
+- The worst sample's dnl rises by 0.009 to 0.026 LSB (0.168 to 0.194 LSB at
+  ss_cold, sample 1). The likely cause is that the unit now runs nearer its knee,
+  where the spread of the group source voltages moves its current more.
+- The array's own row segment_error reads 0.192 LSB at tt over ten samples
+  (limit 0.25), against 0.186 LSB in the CI run.
+- fs_trimmed reads -0.29 % at ss_cold and 0.47 % at ff_hot (0.46 % in the CI
+  run).
+
+Compliance, the transient and stability were not rerun, because the change
+moves only the cascodes' gate bias, not the switch row or the output mirrors.
+Ten samples were not run at any corner. Wider switches were not tried. In the
+nominal stack run, switches of twice the width lowered the switch source by
+80 mV at ss_hot, but they would double the drain capacitance on IN, which is
+inside the output mirror's input loop.
+
 ## Bench run times
 
 Span of each run's files in the sign-off run of `.ci/run` on a clean clone of
