@@ -70,6 +70,9 @@ trim: setup
 CROSSINGS := ss_hot,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
 SIGNOFF_CORNERS := tt,ss_cold,ff_hot
 
+# JOBS=N caps the simulations that the long targets run at once.
+SIM_JOBS = $(if $(JOBS),-j $(JOBS))
+
 crossings: setup all
 	signoff sim crossings/bretrim.toml trim compliance stability transient dnl \
 	  --corner $(CROSSINGS) --samples 2 --out $(BUILD)/crossings/benches
@@ -86,7 +89,7 @@ INL_CORNERS ?= $(SIGNOFF_CORNERS)
 INL_DOC ?= doc/inl.md
 
 inl: setup all
-	signoff sim signoff/bretrim.toml model --corner $(INL_CORNERS) --samples $(INL_SAMPLES) --out $(BUILD)/inl
+	signoff sim signoff/bretrim.toml model --corner $(INL_CORNERS) --samples $(INL_SAMPLES) $(SIM_JOBS) --out $(BUILD)/inl
 	$(PYTHON) tools/inl_table.py $(BUILD)/inl/spec/model $(INL_DOC)
 
 # DATASHEET CURVES
@@ -97,7 +100,7 @@ PLOTS := $(BUILD)/plots
 
 plots: inl
 	$(PYTHON) -m pip install -q --target $(PLOTS)/python matplotlib
-	signoff sim signoff/bretrim.toml transient compliance --corner $(SIGNOFF_CORNERS) --out $(PLOTS)/benches
+	signoff sim signoff/bretrim.toml transient compliance --corner $(SIGNOFF_CORNERS) $(SIM_JOBS) --out $(PLOTS)/benches
 	$(PYTHON) tools/trim.py --sweep --folder $(PLOTS)/trim
 	PYTHONPATH=$(PLOTS)/python $(PYTHON) tools/plots.py --benches $(PLOTS)/benches/spec \
 	  --trim $(PLOTS)/trim/sweep.txt --inl $(BUILD)/inl/spec/model --out doc/plots
