@@ -147,9 +147,11 @@ reading of the first circuit's waveforms added R15. No limit was eased.
        goes as 128/(144 - t). A linear model law is 1.0 to 1.6 % off at the ends
        of the range.
      - serious
-     - The model uses the circuit's law and is compared at TRIM 16, 0 and 31.
-     - rows model_agree_255 and model_agree_1023 (not built yet, listed in
-       signoff/pending)
+     - The model uses the circuit's law and is compared at TRIM 16, 0 and 31,
+       the worst of the three being the figure. The largest error is at
+       TRIM 31, about 0.3 % (doc/failures.md).
+     - rows model_agree_255 and model_agree_1023 at every corner; the planted
+       reversed TRIM bus, which only the whole core sees
    * - R13
      - The stock sky130hd flow stops at its first OpenROAD step with CORNERS
        set, because the platform defines no slow or fast Liberty, and it
