@@ -42,6 +42,8 @@ later changed is noted in the fix column and described in doc/failures.md.
      - serious
      - Cascodes, switches and OTA pairs in pfet_01v8_lvt. The switches' bodies
        sit on their common source, so the on switch has no body effect.
+       The VCP diode was later enlarged, because at 1.62 V it held VCP near
+       0.2 V and left the cascodes short of margin (doc/failures.md).
      - least PMOS saturation margin printed by the dnl bench
        (dnl.pmos_margin_min_v) at every corner; row dnl at ss_cold
    * - R4
