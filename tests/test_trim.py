@@ -1,6 +1,6 @@
 import pytest
 
-from tools import trim
+from tools import ngspice, trim
 
 STEP = 0.0078
 
@@ -61,3 +61,13 @@ def test_deck_forces_code_1023_and_the_trim():
     assert "VT0 NT0 0 1.8" in text and "VT1 NT1 0 0" in text and "VT4 NT4 0 1.8" in text
     assert "VSEG15 NSEG15 0 1.8" in text and "VLSEL5_3 NLSEL5_3 0 1.8" in text and "VLSEL5_4 NLSEL5_4 0 0" in text
     assert "VPIN ILED 0 1.5" in text and ".temp 27" in text
+
+
+def test_standalone_files_are_found_from_the_run_folder(tmp_path, monkeypatch):
+    # ngspice runs inside the folder, so a relative folder must still give paths it can open.
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    (tmp_path / "run").mkdir()
+    header, netlist = ngspice.standalone_files("run", "tt")
+    assert header.is_absolute() and netlist.is_absolute()
+    assert header.read_text().startswith(".lib /nokit/sky130A/")

@@ -93,7 +93,7 @@ def holds_pwl(levels, hold):
 
 def standalone_files(folder, process):
     """Header and netlist for runs outside sign-off, from the kit's library and the schematics."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     header, netlist = folder / "header.spice", folder / "cells.spice"
     header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n")
     netlist.write_text("".join((ROOT / "spice" / f"bretrim_{block}.sp").read_text() for block in BLOCKS))
