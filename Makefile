@@ -99,7 +99,8 @@ inl: setup all
 PLOTS := $(BUILD)/plots
 
 plots: inl
-	$(PYTHON) -m pip install -q --target $(PLOTS)/python matplotlib
+	PYTHONPATH=$(PLOTS)/python $(PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --target $(PLOTS)/python matplotlib
 	signoff sim signoff/bretrim.toml transient compliance --corner $(SIGNOFF_CORNERS) $(SIM_JOBS) --out $(PLOTS)/benches
 	$(PYTHON) tools/trim.py --sweep --folder $(PLOTS)/trim
 	PYTHONPATH=$(PLOTS)/python $(PYTHON) tools/plots.py --benches $(PLOTS)/benches/spec \
