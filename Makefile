@@ -90,7 +90,8 @@ INL_DOC ?= doc/inl.md
 
 inl: setup all
 	signoff sim signoff/bretrim.toml model --corner $(INL_CORNERS) --samples $(INL_SAMPLES) $(SIM_JOBS) --out $(BUILD)/inl
-	$(PYTHON) tools/inl_table.py $(BUILD)/inl/spec/model $(INL_DOC)
+	$(PYTHON) tools/inl_table.py $(BUILD)/inl/spec/model $(INL_DOC) \
+	  --source "commit $$(git describe --always --dirty 2>/dev/null || echo unknown)"
 
 # DATASHEET CURVES
 # Outside CI. matplotlib is fetched into build/ for this target alone. The
