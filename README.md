@@ -81,13 +81,19 @@ the pending list (signoff/pending).
 | `.ci/run` | Main job: installs what is missing, builds the decoder netlist, the unit array's netlist and its layout, runs the tests, then `signoff run` whole on each configuration in signoff/ and prints signoff/pending |
 | `make test` | Tests: builds from source, runs the project's own unit tests (pytest) and the decoder's self-checking bench in Icarus |
 
-Other targets: `make trim` runs the production trim search (code 1023, pin at
-1.5 V, binary search of TRIM) on the typical transistors, `make layout` writes the
-unit array's GDS into build/layout, `make layout-png` redraws doc/bretrim_array.png
-from it, `make crossings` runs the benches at the crossings of the specification's
-ranges (doc/crossings.md), `make inl` runs the model bench at ten mismatch samples
-of each sign-off corner and writes the worst INL and DNL into doc/inl.md, and
-`make signoff` runs the sign-off of the macro alone.
+Other targets, run outside CI:
+
+| Target | What it does |
+|---|---|
+| `make trim` | the production trim search (code 1023, pin at 1.5 V, binary search of TRIM) on the typical transistors |
+| `make flow` | the decoder through the stock OpenROAD flow on sky130hd, with its slack and violations |
+| `make layout`, `make layout-png` | the unit array's GDS in build/layout, and doc/bretrim_array.png from it |
+| `make crossings` | the benches at the crossings of the specification's ranges (doc/crossings.md) |
+| `make inl` | the model bench at ten mismatch samples of each sign-off corner, with the worst INL and DNL in doc/inl.md |
+| `make plots` | the datasheet's curves in doc/plots, from `make inl`, the transient and compliance benches and a sweep of TRIM (fetches matplotlib into build/) |
+| `make signoff` | the sign-off of the macro alone |
+
+Each long target takes JOBS=N to cap the simulations it runs at once.
 
 ## Layout of the repository
 
@@ -95,6 +101,7 @@ of each sign-off corner and writes the worst INL and DNL into doc/inl.md, and
 |---|---|
 | spice/ | one analog block a file, and the top level bretrim.sp |
 | rtl/ | the decoder with its retiming register |
+| model/ | the real-number SystemVerilog model of the macro and its sweep testbench |
 | flow/ | the decoder's ORFS configuration, SDC, flow script and report parser |
 | benches/ | ngspice decks and their post-processing |
 | layout/ | the unit array's layout script (klayout.db) and its picture script |
@@ -102,4 +109,4 @@ of each sign-off corner and writes the worst INL and DNL into doc/inl.md, and
 | tests/ | unit tests, the decoder's bench, test cases and planted faults |
 | signoff/ | the sign-off configurations (the macro, and the drawn array of kind analog), the limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
-| doc/ | design review table, design failures, crossings and the array's picture |
+| doc/ | the datasheet and its curves, design review table, design failures, crossings, the model's INL table and the array's picture |
