@@ -1,6 +1,7 @@
 import cmath
 import math
 import subprocess
+import threading
 
 import pytest
 
@@ -102,6 +103,56 @@ def test_bad_codes_stop_the_bench(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
     assert stability.main(["--codes", "63,1024"]) == 1
     assert "1024" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["", "0", "-1", "two", "1.5"])
+def test_bad_jobs_fail(text):
+    with pytest.raises(stability.StabilityError):
+        stability.parse_jobs(text)
+
+
+def fake_bench(monkeypatch, margins, failing=None):
+    """Each code's loops read margins[code]; the first code finishes last."""
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, "/nonexistent")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VLED", "3.6")
+    later = threading.Event()
+    first = next(iter(margins))
+
+    def run_code(code, *_):
+        if code == first:
+            later.wait(timeout=10)
+        else:
+            later.set()
+        if code == failing:
+            raise stability.StabilityError(f"ngspice failed at code {code}")
+        return {f"xom0_input_{code}": margins[code], f"xdr0_regulator_{code}": margins[code] + 10}
+
+    monkeypatch.setattr(stability, "run_code", run_code)
+
+
+def printed(capsys):
+    return [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+
+
+@pytest.mark.parametrize("margins", [{12: 50.0, 16: 60.0}, {12: 60.0, 16: 50.0}])
+def test_two_jobs_keep_the_order_and_the_least(monkeypatch, capsys, margins):
+    fake_bench(monkeypatch, margins)
+    assert stability.main(["--codes", "12,16", "--jobs", "2"]) == 0
+    lines = printed(capsys)
+    assert lines[0] == ["pm_min_deg", "50"]
+    assert [name for name, _ in lines[1:]] == ["pm_xom0_input_12", "pm_xdr0_regulator_12", "pm_xom0_input_16", "pm_xdr0_regulator_16"]
+    assert float(lines[1][1]) == margins[12]
+
+
+@pytest.mark.parametrize("failing", [12, 16])
+def test_one_failed_code_fails_the_bench(monkeypatch, capsys, failing):
+    fake_bench(monkeypatch, {12: 50.0, 16: 60.0}, failing)
+    assert stability.main(["--codes", "12,16", "--jobs", "2"]) == 1
+    captured = capsys.readouterr()
+    assert f"code {failing}" in captured.err
+    assert "pm_min_deg" not in captured.out
 
 
 BLOCK = """.subckt blk VDD VSS IN D

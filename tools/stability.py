@@ -15,6 +15,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -212,12 +213,31 @@ def parse_codes(text):
     return codes
 
 
+def run_code(code, folder, header, netlist, vdd, vled):
+    """Margins of every loop at one code, keyed pm_LOOP_CODE without the prefix."""
+    (folder / f"stability_{code}.sp").write_text(deck(code, header, netlist, vdd, vled))
+    done = subprocess.run(["ngspice", "-b", f"stability_{code}.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / f"stability_{code}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|aborted", log):
+        raise StabilityError(f"ngspice failed, see {folder / f'stability_{code}.log'}")
+    return {f"{label}_{code}".lower(): phase_margin(*read_loop(folder / f"loop_{code}_{label}.txt")) for label, _, _ in probes()}
+
+
+def parse_jobs(text):
+    """How many codes run at once: a whole number from 1."""
+    if not text.isdigit() or int(text) < 1:
+        raise StabilityError(f"jobs {text!r} must be a whole number from 1")
+    return int(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase margin of every loop of bretrim in the whole core.")
     parser.add_argument("--codes", default=",".join(map(str, CODES)), help="codes to run, with commas between them")
+    parser.add_argument("--jobs", default="1", help="codes simulated at once")
     arguments = parser.parse_args(argv)
     try:
-        codes = parse_codes(arguments.codes)
+        codes, jobs = parse_codes(arguments.codes), parse_jobs(arguments.jobs)
     except StabilityError as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
@@ -228,20 +248,18 @@ def main(argv=None):
     except KeyError as missing:
         print(f"stability: sign-off sets {missing}; run it as a sign-off bench", file=sys.stderr)
         return 1
+
+    # Figures keep the order of --codes, whichever code finishes first.
     margins = {}
-    try:
-        for code in codes:
-            (folder / f"stability_{code}.sp").write_text(deck(code, header, netlist, vdd, vled))
-            done = subprocess.run(["ngspice", "-b", f"stability_{code}.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
-            log = done.stdout + done.stderr
-            (folder / f"stability_{code}.log").write_text(log)
-            if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|aborted", log):
-                raise StabilityError(f"ngspice failed, see {folder / f'stability_{code}.log'}")
-            for label, _, _ in probes():
-                margins[f"{label}_{code}".lower()] = phase_margin(*read_loop(folder / f"loop_{code}_{label}.txt"))
-    except (OSError, StabilityError) as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = [pool.submit(run_code, code, folder, header, netlist, vdd, vled) for code in codes]
+        try:
+            for run in runs:
+                margins.update(run.result())
+        except (OSError, StabilityError, subprocess.TimeoutExpired) as error:
+            pool.shutdown(cancel_futures=True)
+            print(f"stability: {error}", file=sys.stderr)
+            return 1
     print(f"pm_min_deg = {min(margins.values()):.4g}")
     for name, value in margins.items():
         print(f"pm_{name} = {value:.4g}")
