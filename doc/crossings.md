@@ -72,5 +72,72 @@ The least margin at each code is a dump regulator at tt and ss_cold and an idle
 mirror's input loop at ff_hot, which sits at the code-0 current. The operating
 point at ss_cold falls back to true gmin stepping (doc/failures.md), so each
 code took over 15 minutes there, and the run was stopped after 40 minutes with
-codes 255 and 256 not run. The margin near code 16 of a mirror, where the input
-pair's degeneration is switched, was not probed.
+codes 255 and 256 not run. The margin through a mirror's gain switch is in the
+next section.
+
+## Input loop through the gain switch
+
+While M1 carries little current, each input transistor of an output mirror's
+amplifier has 48 kohm in its source. The lvt shunts XSHA and XSHB short those
+resistors once the 1/16 replica XGR pulls node `shunt` down against the one unit
+XGU. We located the switch on mirror 0, which carries the sub-DAC for codes 0
+to 63, from operating points of the stability bench's deck without its AC runs
+(a one-off run, not a bench). The drop across XRDA falls from its full value
+to near zero as the degeneration is shorted:
+
+| Code | tt, `shunt` | tt, drop across XRDA | ss_cold, `shunt` | ss_cold, drop across XRDA |
+|---|---|---|---|---|
+| 0 | 1.734 V | 0.437 V | | |
+| 4 | 1.530 V | 0.437 V | 1.436 V | 0.285 V |
+| 6 | 1.181 V | 0.417 V | | |
+| 7 | 0.995 V | 0.335 V | | |
+| 8 | 0.842 V | 0.244 V | 1.000 V | 0.278 V |
+| 10 | 0.607 V | 0.105 V | | |
+| 12 | 0.436 V | 0.046 V | | |
+| 16 | 0.217 V | 0.021 V | 0.310 V | 0.021 V |
+| 20 | 0.110 V | 0.015 V | | |
+
+At tt the switch takes place over codes 6 to 10 and is half done near code 8,
+where M1 carries about 10 uA (from the pin current), not the 16 uA that the
+output mirror's netlist and doc/failures.md give. The likely cause is that
+XGR's drain (`shunt`) sits well above M1's (0.41 V), so the replica carries
+more than 1/16 of M1's current. This was not checked.
+At ss_cold the degeneration is still whole at code 8 and gone at code 16. No
+operating point was run at ff_hot, where mirror 0's input loop loses most of
+its margin between codes 7 and 10 (below).
+
+The bench stability_switch runs `tools/stability.py --codes 4,6,7,8,10,16
+--jobs 2` (two codes at a time). It ran at tt and ff_hot at commit 6ff04c2,
+without mismatch. At ss_cold only codes 4 and 16 were run, which bracket the
+switch there, with the same command and configuration narrowed to those codes.
+
+Least margin of all twelve loops, in degrees:
+
+| Code | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| 4 | 60.5 (XDR0 regulator) | 55.4 (XOM1 input) | 59.1 (XDR2 regulator) |
+| 6 | 60.5 (XDR0 regulator) | 55.4 (XOM1 input) | not run |
+| 7 | 60.5 (XDR1 regulator) | 55.4 (XOM1 input) | not run |
+| 8 | 60.5 (XDR1 regulator) | 55.4 (XOM1 input) | not run |
+| 10 | 60.3 (XOM0 boost) | 55.4 (XOM1 input) | not run |
+| 16 | 58.5 (XOM0 boost) | 55.4 (XOM1 input) | 59.0 (XDR0 regulator) |
+
+Mirror 0's own loops, in degrees:
+
+| Code | tt, input | tt, boost | ff_hot, input | ff_hot, boost | ss_cold, input | ss_cold, boost |
+|---|---|---|---|---|---|---|
+| 4 | 76.0 | 64.0 | 74.2 | 64.7 | 78.6 | 64.1 |
+| 6 | 73.6 | 62.9 | 76.3 | 62.6 | not run | not run |
+| 7 | 72.8 | 60.8 | 75.0 | 62.2 | not run | not run |
+| 8 | 74.7 | 60.9 | 69.8 | 61.5 | not run | not run |
+| 10 | 68.6 | 60.3 | 60.1 | 59.8 | not run | not run |
+| 16 | 59.8 | 58.5 | 57.5 | 58.7 | 62.1 | 59.3 |
+
+Every loop holds the row's 45 degrees at every code that was run. Mirror 0's
+input loop has its widest margin while degenerated and loses 16 to 19 degrees
+across the switch, so at code 16 it is within 1.3 to 3.1 degrees of the least loop
+of the core. Its boost loop falls with the code over the same range.
+Neither had levelled off by code 16, and codes 17 to 62 were not run, so the
+least margin of mirror 0's loops between code 16 and the handoff at code 63 is
+not known. At code 63 every loop read at least 60.5 degrees at tt and 55.5 at
+ff_hot (previous section).
