@@ -66,7 +66,8 @@ trim: setup
 # CROSSINGS
 # Outside CI: the shortest bench of each block once at the crossings of the
 # specification's ranges, and the input loop's margin at the codes around the
-# handoffs at the sign-off corners. doc/crossings.md keeps the results.
+# handoffs and through mirror 0's gain switch at the sign-off corners.
+# doc/crossings.md keeps the results.
 CROSSINGS := ss_hot,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
 SIGNOFF_CORNERS := tt,ss_cold,ff_hot
 
@@ -75,9 +76,9 @@ SIM_JOBS = $(if $(JOBS),-j $(JOBS))
 
 crossings: setup all
 	signoff sim crossings/bretrim.toml trim compliance stability transient dnl \
-	  --corner $(CROSSINGS) --samples 2 --out $(BUILD)/crossings/benches
-	signoff sim crossings/bretrim.toml stability_codes \
-	  --corner $(SIGNOFF_CORNERS) --out $(BUILD)/crossings/codes
+	  --corner $(CROSSINGS) --samples 2 $(SIM_JOBS) --out $(BUILD)/crossings/benches
+	signoff sim crossings/bretrim.toml stability_codes stability_switch \
+	  --corner $(SIGNOFF_CORNERS) $(SIM_JOBS) --out $(BUILD)/crossings/codes
 
 # MODEL INL
 # Outside CI: the model over all codes at ten mismatch samples of each sign-off
