@@ -65,15 +65,27 @@ mirror takes its first segment at 64 and 256.
 | Corner | Code 63 | Code 64 | Code 255 | Code 256 | Least, input loops |
 |---|---|---|---|---|---|
 | tt | 60.5 | 60.5 | 60.5 | 60.5 | 61.6 |
-| ss_cold | 59.0 | 59.1 (11 of 12 loops) | not run | not run | 66.5 |
+| ss_cold | 59.0 | 59.1 (11 of 12 loops) | 59.0 | 59.1 | 66.5 |
 | ff_hot | 55.5 | 55.5 | 55.5 | 55.5 | 55.5 |
 
 The least margin at each code is a dump regulator at tt and ss_cold and an idle
 mirror's input loop at ff_hot, which sits at the code-0 current. The operating
 point at ss_cold falls back to true gmin stepping (doc/failures.md), so each
 code took over 15 minutes there, and the run was stopped after 40 minutes with
-codes 255 and 256 not run. The margin through a mirror's gain switch is in the
-next section.
+codes 255 and 256 not run.
+
+Codes 255 and 256 at ss_cold were run later on their own, at commit 6ff04c2,
+with `tools/stability.py --codes 255,256 --jobs 2` on the same configuration
+(17 minutes for both, two at a time). At code 256 every operating point
+converged by dynamic gmin stepping. At code 255 the first AC run of every
+probe (the series source) found no operating point by gmin or source stepping
+and took it from ngspice's transient operating point, while the second run of
+the same probe converged by true gmin stepping. Tian's loop gain combines the
+two runs, so it is only right if both found the same solution. The figures at
+255 agree with those at 63 and 256 to within 0.1 degree, which suggests they
+did, but this was not checked further.
+
+The margin through a mirror's gain switch is in the next section.
 
 ## Input loop through the gain switch
 
@@ -110,6 +122,8 @@ The bench stability_switch runs `tools/stability.py --codes 4,6,7,8,10,16
 --jobs 2` (two codes at a time). It ran at tt and ff_hot at commit 6ff04c2,
 without mismatch. At ss_cold only codes 4 and 16 were run, which bracket the
 switch there, with the same command and configuration narrowed to those codes.
+Every operating point of these runs converged by dynamic gmin stepping, and
+the two ss_cold codes took about 6 minutes together.
 
 Least margin of all twelve loops, in degrees:
 
