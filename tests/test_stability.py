@@ -189,3 +189,11 @@ def test_tian_probe_in_ngspice(tmp_path, sign, expected):
     (tmp_path / "loop.sp").write_text("* loop\n" + body + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=60)
     assert stability.phase_margin(*stability.read_loop(tmp_path / "loop.txt")) == pytest.approx(expected, abs=0.5)
+
+
+def test_a_transient_operating_point_fails_the_code(monkeypatch, tmp_path):
+    log = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+    monkeypatch.setattr(stability, "deck", lambda *args: "")
+    monkeypatch.setattr(stability.ngspice, "run", lambda *args, **kwargs: log)
+    with pytest.raises(stability.StabilityError, match="code 255"):
+        stability.run_code(255, tmp_path, "header", "netlist", 1.62, 3.0)

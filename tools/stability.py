@@ -212,9 +212,16 @@ def parse_codes(text):
     return codes
 
 
+TRANSIENT_OP = "Transient op started"
+
+
 def run_code(code, folder, header, netlist, vdd, vled):
     """Margins of every loop at one code, keyed pm_LOOP_CODE without the prefix."""
-    ngspice.run(deck(code, header, netlist, vdd, vled), folder, f"stability_{code}", timeout=3600)
+    log = ngspice.run(deck(code, header, netlist, vdd, vled), folder, f"stability_{code}", timeout=3600)
+    # A failed operating point becomes a transient one, which can leave the switch
+    # latches metastable, and Tian's two runs may then not share one solution.
+    if TRANSIENT_OP in log:
+        raise StabilityError(f"an operating point at code {code} fell back to a transient one, see {folder / f'stability_{code}.log'}")
     return {f"{label}_{code}".lower(): phase_margin(*read_loop(folder / f"loop_{code}_{label}.txt")) for label, _, _ in probes()}
 
 

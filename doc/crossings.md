@@ -84,7 +84,10 @@ and took it from ngspice's transient operating point, while the second run of
 the same probe converged by true gmin stepping. Tian's loop gain combines the
 two runs, so it is only right if both found the same solution. The figures at
 255 agree with those at 63 and 256 to within 0.1 degree, which suggests they
-did, but this was not checked further.
+did, but this was not checked further. Since then the stability bench fails
+any code whose operating point falls back to a transient one, because that can
+leave the switch latches metastable, so the figures at code 255 stand as a
+record of that run and would not pass the bench as it is now.
 
 The margin through a mirror's gain switch is in the next section.
 
