@@ -43,7 +43,8 @@ XNBC cascbias cascbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.
 * INPUT PAIR
 * The pair is degenerated while M1 carries little current, because the loop's
 * second stage then has only M1's 30 uS against the gate line. SHUNT goes low once
-* M1 carries more than about 16 uA, and the shunts restore the full gm.
+* M1 carries about 10 uA (code 8 of the mirror at tt, by code 16 at ss_cold), and
+* the shunts restore the full gm.
 XPA folda POS srca tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; near weak inversion at 12 uA, L 1 for offset
 XPB FOLD NEG srcb tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRDA tail srca VSS sky130_fd_pr__res_high_po_0p35 l=50 ; about 48 kohm, a fifth of the pair gm at code 0
@@ -79,7 +80,8 @@ XM1 IN gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 ad=18.56 as=18.56 pd
 XCC IN fold sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.8 pF
 
 * GAIN SWITCH
-* A 1/16 replica of M1 pulls SHUNT low against one unit of current from about code 16 up.
+* A 1/16 replica of M1 pulls SHUNT low against one unit of current. It switches
+* below 16 uA in M1, most likely because SHUNT sits well above M1's drain.
 XGU shunt VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; one unit
 XGR shunt gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/16 of M1
 

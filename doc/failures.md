@@ -137,7 +137,9 @@ does not move with the code. The Miller zero resistor is gone, so a step puts no
 charge on a slow node. Each input transistor has 48 kohm in its source, which
 cuts the pair's gm to about a fifth while M1 carries only the pre-bias, and two
 lvt shunts bypass the resistors once a 1/16 replica of M1 carries more than one
-unit (about code 16 on that mirror). The follower XCFW lifts the cascode gate
+unit. That was meant to be about code 16 on that mirror; the crossing runs
+found it half done near code 8 at tt and complete by code 16 at ss_cold
+(doc/crossings.md). The follower XCFW lifts the cascode gate
 during a rise and is off at rest, where the cascode gate sits about 0.13 V below
 the gate line. On the whole core (schematic array) the input loop reads 55.3 to
 71.4 degrees at codes 0 and 1023 over the three corners, and the rises settle in
