@@ -239,10 +239,10 @@ are long enough for every step to settle to its final level.
 
 ## Model INL over the stretch goal
 
-The model bench's ten mismatch samples at tt give |INL| of 1.6 to 7.8 LSB over
-all codes, against the specification's stretch goal of 1 LSB (helper run of
-`signoff sim signoff/bretrim.toml model --corner tt` on the extracted array).
-DNL stays at 0.11 to 0.22 LSB. The cause is the spread of the four output
+The model bench's ten mismatch samples at each sign-off corner give a worst
+|INL| over all codes of 7.8 LSB at tt, 9.0 LSB at ss_cold and 6.5 LSB at ff_hot,
+against the specification's stretch goal of 1 LSB, while DNL stays under
+0.25 LSB (`make inl` at commit 0d07402, extracted array, doc/inl.md). The cause is the spread of the four output
 mirrors' ratios: each ratio has a sigma of 1.3 to 1.7 % (sample 7 reads 24.69 to
 25.86), and a mirror whose ratio is 1.5 % off moves each of its 256 codes by up
 to about 4 LSB against the line through the ends. With the four ratios of samples 2 and 7
