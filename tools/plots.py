@@ -147,7 +147,7 @@ def draw_trim(pyplot, codes, amps, path, source):
 
 
 def draw_linearity(pyplot, samples, path, source):
-    fig, (top, bottom) = pyplot.subplots(2, 1, figsize=(7.0, 4.6), dpi=100, sharex=True)
+    fig, (top, bottom) = pyplot.subplots(2, 1, figsize=(7.0, 4.6), dpi=80, sharex=True)
     for currents in samples:
         top.plot(range(1, 1024), model.dnl_lsb(currents), linewidth=0.4)
         bottom.plot(range(1024), model.inl_lsb(currents), linewidth=0.6)
