@@ -1,0 +1,171 @@
+# bretrim datasheet
+
+bretrim is a SKY130 hard macro that sinks the LED current of a wearable PPG
+sensor through one pin, ILED. A 10-bit code sets the current in 25 uA steps up
+to 25.6 mA. A 5-bit trim sets full scale once per part. The core runs from 1.62
+to 1.98 V, and only the output mirrors see the LED supply, through the pin.
+
+Inside, a 16 uA reference is copied into 1024 PMOS cascode units of 1 uA. Fifteen
+thermometer segments of 64 units and a 6-bit binary sub-DAC are steered by a
+latch-driven switch row into four cascoded 1:25 NMOS output mirrors of
+nfet_g5v0d10v5 devices. The unused current is held in four regulated dump nodes
+at the mirror's input voltage, so a unit sees the same drain voltage whether it
+is on or off.
+
+```
+ IREF 16u --> input mirror --VBP,VCP,VRI--> unit array (1024 x 1 uA) --> S1..S15, B0..B5, SPARE
+ TRIM[4:0] --'  + bias                                 |
+                                                       v
+ CODE[9:0] --> decoder + retiming --SEG, LSEL--> switch row --> IN0..IN3 --> output mirrors 0..3 --> ILED
+ CLK, RST_N                                            '-> D0..D3 --> dump regulators 0..3 (sense IN0..IN3)
+```
+
+## Mirror handoff
+
+Segment j (1 to 15) always lands on mirror (j-1)/4, so mirrors 0 to 2 carry four
+segments and mirror 3 carries three. The binary sub-DAC lands on mirror msb/4
+(msb = CODE[9:6]), the mirror that the next segment will join. At every 64-code
+boundary 63 units are traded for 64 units on the same mirror, so the DAC is
+monotonic when the units match, whatever the four mirror ratios are. Ratio
+errors bow the INL instead. Each mirror keeps a pre-bias of 2 unit currents, so
+the pin carries about 7 LSB at code 0.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | core supply, 1.62 to 1.98 V |
+| VSS | supply | ground, the one substrate tap of the macro |
+| IREF | analog | 16 uA reference, drawn out of the pin by the sensor's bias block |
+| TRIM[4:0] | digital in, static | full-scale trim, code 16 nominal |
+| CODE[9:0] | digital in | current code, changed on the falling edge of CLK |
+| CLK | digital in | 10 MHz clock; the rising edge loads CODE |
+| RST_N | digital in | asynchronous reset, active low; all current goes to the dump nodes |
+| ILED | analog out | LED cathode; sinks the code's current, 0.7 to 3.6 V |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| LED anode supply | 3.0 | 3.6 | 4.2 | V |
+| ILED pin voltage | 0.7 | | 3.6 | V |
+| Temperature | -20 | 27 | 85 | C |
+| IREF | | 16 | | uA |
+| CLK frequency | | 10 | | MHz |
+
+## Timing
+
+CODE and RST_N must be stable around the rising edge of CLK. The sensor's core
+changes CODE on the falling edge, 50 ns ahead of the edge that loads it. The
+retiming register drives the switch latches, so the pin current starts to move
+one rising edge after CODE changes, and settles within 1 % of the step in the
+time given in the table below, counted from that rising edge. The figures are
+from the sign-off run named under the electrical characteristics.
+
+| Parameter | Value |
+|---|---|
+| Latency | one rising edge of CLK |
+| CLK to switch-row controls | 2.5 ns at the slow corner (routed decoder, 162 cells, 72 um square) |
+| Settling, code 0 to 255 | 71 ns typical, 88 ns worst (ff_hot); the specification allows 200 ns |
+| Settling, code 255 to 0 | 26 ns typical, 35 ns worst (ff_hot); the specification allows 200 ns |
+| Overshoot on a rise | 10 % of the step typical, 30 % worst (ss_cold), for a few ns |
+
+## Electrical characteristics
+
+The figures come from the sign-off run of `.ci/run` on a clean clone of commit
+b12d103 (SIGNOFF PASS, 1487 s on 8 cores). Corners are tt (1.8 V, 27 C, LED
+supply 3.6 V), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high, 3.0 V)
+and ff_hot (ff, 1.98 V, 85 C, low, 4.2 V). The unit array was simulated from its
+layout's extraction (capacitance only) and the other blocks from their
+schematics. Mismatch rows use ten fixed-seed samples a corner, except INL
+(ten at tt). Typical is tt without mismatch, or the worst tt sample.
+
+| Parameter | Condition | Limit | Typical | Worst | At | Source |
+|---|---|---|---|---|---|---|
+| DNL, before trim | every 64-code boundary and the 31-to-32 carry | at most 0.5 LSB | 0.22 LSB | 0.25 LSB | ss_cold, sample 7 | transistors, extracted array |
+| Smallest handoff step | codes 255, 511, 767 to the next | at least 0.2 LSB | 0.81 LSB | 0.78 LSB | ss_cold, sample 8 | transistors, extracted array |
+| Full scale after trim | code 1023, LED model, trim found at 1.8 V and 27 C | 25.6 mA ± 4 % | -0.01 % | 0.47 % | ff_hot | transistors, extracted array |
+| Full-scale shift with pin voltage | ILED from 0.7 to 3.6 V, code 1023 | at most 1 % | 0.105 % | 0.106 % | ff_hot | transistors, extracted array |
+| Settling, 0 to 255 | to 1 % of the step, from the loading edge | at most 200 ns | 71 ns | 88 ns | ff_hot | transistors, extracted array |
+| Settling, 255 to 0 | as above | at most 200 ns | 26 ns | 35 ns | ff_hot | transistors, extracted array |
+| Settling, 0 to 255 one and two clocks after a fall | as above | at most 200 ns | 71 and 44 ns | 88 and 82 ns | ff_hot | transistors, extracted array |
+| Core power | code 1023, CLK running | at most 4.5 mW at tt | 2.97 mW | | tt | transistors, extracted array |
+| Full scale, default trim | code 1023 through the decoder, LED model | ± 4 % at tt, ± 10 % at every corner | 1.82 % | 3.10 % | ss_cold | transistors, extracted array |
+| Phase margin | every loop, least and greatest current | at least 45 deg | 60.5 deg | 55.4 deg | ff_hot | transistors, extracted array |
+| Model agreement, code 255 | TRIM 16, 0 and 31, pin at 1.5 V | at most 1 % | 0.28 % | 0.32 % | ff_hot | model against transistors |
+| Model agreement, code 1023 | as above | at most 1 % | 0.28 % | 0.32 % | ff_hot | model against transistors |
+| INL (stretch goal) | all 1024 codes, TRIM 16 | at most 1 LSB | 1.6 to 7.8 LSB | 7.8 LSB, **not met** | tt, sample 7 | model |
+| Decoder bench | every code, self-checking | 0 failures, at least 1024 codes | 0 failures, 4138 checks | | Icarus | RTL |
+| Decoder after reset | no unknown output | 0 | 0 | | Icarus | RTL |
+| Decoder setup and hold slack | routed, slow and fast corners, 5 % derate | at least 0 ns | 3.29 ns setup, 0.31 ns hold | | slow (setup), fast (hold) | OpenROAD, sky130hd |
+| Decoder routing | routing, antenna and DRC violations | 0 | 0 | | | OpenROAD, sky130hd |
+| Wiring | every source to its planned node, codes 1 to 32 and the segment ends | 0 misrouted | 0 | | tt | transistors, extracted array |
+| Segment spread | fifteen segment currents, array alone | at most 0.25 LSB | | 0.19 LSB | tt, ten samples | extracted array |
+
+The INL stretch goal is missed because the four output mirrors' ratios spread
+by 1.3 to 1.7 % (one sigma) under mismatch, and a mirror whose ratio is off
+bends the curve over its 256 codes. With the ratios of a sample set equal in
+the model, INL falls to about 0.2 LSB. DNL and the handoff steps are not
+affected, because the sub-DAC always lands on the mirror that the next segment
+joins (doc/failures.md, doc/inl.md).
+
+Other figures from the same run: the pin carries 169 to 187 uA at code 0 (the
+four pre-biases, about 7 LSB), the least saturation margin in the PMOS stack is
+0.086 V (ss_cold, sample 7), the output cascode's gate headroom is 0.69 V at
+ss_cold, each mirror's cascodes draw 6.4 to 6.7 uA of substrate current at 3.6 V,
+and the pin sits at 0.69 V at full scale at ss_cold.
+
+## Production trim
+
+Full scale is trimmed once per part at 1.8 V and 27 C, and TRIM is then held
+across supply and temperature. A set TRIM bit takes 1/8 of a unit out of the
+input diode, so full scale follows 128/(144 - TRIM) of its value at code 16, about
+0.8 % a step near the middle. `make trim` runs the same steps on the typical
+transistors. The tester's steps are:
+
+1. Set VDD to 1.8 V at 27 C, draw 16 uA out of IREF and release RST_N with CLK running.
+2. Force ILED to 1.5 V and set CODE to 1023.
+3. Start from TRIM = 0. For each bit from TRIM[4] down to TRIM[0], set the bit, let the
+   current settle and measure it. Keep the bit if the current is
+   at most 25.6 mA, else clear it.
+4. Measure the current at the code found and at the code one above it (if the code
+   is below 31). Keep whichever is closer to 25.6 mA.
+5. Hold TRIM[4:0] at the code kept, at every supply and temperature.
+
+The search takes at most six measurements.
+
+## Curves
+
+`make plots` drew these curves from runs at commit 0d07402, whose circuit is the
+one signed off at b12d103. Each picture names its source.
+
+DNL and INL over all codes, from the real-number model with ten mismatch
+samples:
+
+![DNL and INL](plots/linearity.png)
+
+Settling into the LED model, at tt and at the corner with the slowest rise:
+
+![Settling](plots/settling.png)
+
+Full scale against the pin voltage, code 1023, at the sign-off corners:
+
+![Full scale against pin voltage](plots/compliance.png)
+
+Full scale against TRIM on the typical transistors, with the trim law:
+
+![Full scale against TRIM](plots/trim.png)
+
+The drawn unit array, 106.2 um by 337.6 um:
+
+![Unit array](bretrim_array.png)
+
+## Models
+
+model/bretrim.sv is a real-number SystemVerilog model with the macro's pins. It
+contains the decoder's RTL, and gives the pin current from each group's current,
+each mirror's ratio, pre-bias and output conductance, and the trim law. It runs in
+Icarus Verilog. The sign-off bench `model` measures its parameters on the
+transistors at each corner and compares it with the whole core at codes 255 and
+1023.
