@@ -23,50 +23,65 @@ same mirror, so the DAC is monotonic whatever the four mirror ratios are.
 
 ## Results
 
-The table comes from the sign-off run of `.ci/run` in a clean clone of commit
-fe7d488 on 2026-12-23, which ended in SIGNOFF OPEN for the macro and SIGNOFF PASS
-for the drawn array (1749 s on 8 cores). The unit array was simulated from its
-layout's extraction (capacitance only), and every other block from its SPICE
-schematic, at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C), with
-ten fixed-seed mismatch samples a corner for dnl and handoff_step. The commits
-after it change documents and the form of one test file only.
+The datasheet (doc/datasheet.md) gives the pins, operating conditions, timing,
+the production trim steps and the main curves.
 
-| Row | Limit | Worst | Where | Status | Netlist |
+The table comes from the sign-off run of `.ci/run` in a clean clone of commit
+b12d103 on 2026-12-23, which ended in SIGNOFF PASS for the macro and for the
+drawn array (1487 s on 8 cores). The unit array was simulated from its layout's
+extraction (capacitance only), and every other block from its SPICE schematic,
+at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C), with ten
+fixed-seed mismatch samples a corner for dnl and handoff_step and ten at tt for
+the model's INL. The commits after it add the datasheet and change documents,
+one picture's resolution and signoff/pending only.
+
+| Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.232 LSB | ss_cold, sample 7 | met | extracted array |
-| handoff_step | at least 0.2 LSB | 0.800 LSB | ss_cold, sample 10 | met | extracted array |
-| fs_trimmed | -4 to 4 % | 0.462 % | ff_hot | met | extracted array |
+| dnl | at most 0.5 LSB | 0.248 LSB | ss_cold, sample 7 | met | extracted array |
+| handoff_step | at least 0.2 LSB | 0.784 LSB | ss_cold, sample 8 | met | extracted array |
+| fs_trimmed | -4 to 4 % | 0.466 % | ff_hot | met | extracted array |
 | compliance | at most 1 % | 0.106 % | ff_hot | met | extracted array |
-| settle_rise | at most 200 ns | 88.3 ns | ff_hot | met | extracted array |
+| settle_rise | at most 200 ns | 88.0 ns | ff_hot | met | extracted array |
 | settle_fall | at most 200 ns | 35.4 ns | ff_hot | met | extracted array |
 | core_power | at most 4.5 mW | 2.97 mW | tt | met | extracted array |
-| function_typical | -4 to 4 % | 1.86 % | tt | met | extracted array |
-| function_corners | -10 to 10 % | 3.21 % | ss_cold | met | extracted array |
-| stability | at least 45 deg | 55.3 deg | ff_hot, input loop at code 0 | met | extracted array |
-| model_agree_255 | at most 1 % | not measured | | pending, no model yet | |
-| model_agree_1023 | at most 1 % | not measured | | pending, no model yet | |
-| inl_model (stretch) | at most 1 LSB | not measured | | gates nothing | |
+| function_typical | -4 to 4 % | 1.82 % | tt | met | extracted array |
+| function_corners | -10 to 10 % | 3.10 % | ss_cold | met | extracted array |
+| stability | at least 45 deg | 55.4 deg | ff_hot, input loop at code 0 | met | extracted array |
+| model_agree_255 | at most 1 % | 0.324 % | ff_hot, TRIM 31 | met | model against extracted array |
+| model_agree_1023 | at most 1 % | 0.319 % | ff_hot, TRIM 31 | met | model against extracted array |
+| inl_model (stretch) | at most 1 LSB | 7.79 LSB | tt, sample 7 | missed, gates nothing | model |
 | logic_failures | at most 0 | 0 | Icarus | met | RTL |
 | logic_checked | at least 1024 | 4138 | Icarus | met | RTL |
 | logic_reset | at most 0 | 0 | Icarus | met | RTL |
-| flow_setup, flow_hold, flow_violations, flow_derate | slack at least 0 ns, no violation, derate at least 5 % | not measured | | pending, no flow yet | |
+| flow_setup | at least 0 ns | 3.29 ns | slow corner | met | routed decoder |
+| flow_hold | at least 0 ns | 0.312 ns | fast corner | met | routed decoder |
+| flow_violations | at most 0 | 0 | | met | routed decoder |
+| flow_derate | at least 5 % | 5 % | read from the timer | met | routed decoder |
 | function_wiring (own) | at most 0 misrouted | 0 | tt | met | extracted array |
-| settle_rise_one_clock (own) | at most 200 ns | 88.3 ns | ff_hot | met | extracted array |
-| settle_rise_two_clocks (own) | at most 200 ns | 82.3 ns | ff_hot | met | extracted array |
-| segment_error (own, array alone) | at most 0.25 LSB | 0.186 LSB | tt, sample 4 | met | extracted array |
+| settle_rise_one_clock (own) | at most 200 ns | 88.0 ns | ff_hot | met | extracted array |
+| settle_rise_two_clocks (own) | at most 200 ns | 82.2 ns | ff_hot | met | extracted array |
+| segment_error (own, array alone) | at most 0.25 LSB | 0.192 LSB | tt, sample 4 | met | extracted array |
 
 "Extracted array" means the array from its layout and the other blocks from
 their schematics. The drawn array is 106.2 um by 337.6 um (35,865 um2) and passes
-DRC and LVS (signoff/bretrim_array.toml, doc/bretrim_array.png).
+DRC and LVS (signoff/bretrim_array.toml, doc/bretrim_array.png). The routed
+decoder has 162 cells on 5,219 um2. The four planted faults (handoff off by one,
+LSEL columns of two mirrors swapped, boost amplifier inputs swapped, TRIM bus
+reversed at the core) and the array's drain-on-neighbour fault each fail their
+row.
+
+The INL stretch goal is missed because the four output mirrors' ratios spread by
+1.3 to 1.7 % a mirror under mismatch (doc/failures.md, doc/inl.md). It gates
+nothing and stands in signoff/pending.
 
 Figures that no row locks, from the same run: the pin carries 169 to 187 uA at
 code 0 (the pre-bias, about 7 LSB), the least saturation margin in the PMOS stack
-is 0.026 V (ss_cold, sample 10), the output cascode's gate headroom is 0.69 V at
+is 0.086 V (ss_cold, sample 7), the output cascode's gate headroom is 0.69 V at
 ss_cold, its substrate current at 3.6 V is 6.4 to 6.7 uA a mirror, and the pin
-sits at 0.69 V at full scale at ss_cold. The worst rise overshoots by 12.9 % at
-tt, 32.6 % at ss_cold and 9.6 % at ff_hot, for a few nanoseconds
+sits at 0.69 V at full scale at ss_cold. The worst rise overshoots by 10.2 % at
+tt, 29.7 % at ss_cold and 9.0 % at ff_hot, for a few nanoseconds
 (doc/failures.md). The crossings of the ranges are in doc/crossings.md.
-signoff/pending lists every open row and every part not built yet.
+signoff/pending lists every open row.
 
 ## Commands
 

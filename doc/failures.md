@@ -335,21 +335,26 @@ inside the output mirror's input loop.
 ## Bench run times
 
 Span of each run's files in the sign-off run of `.ci/run` on a clean clone of
-commit fe7d488 (2026-12-23, 8 cores, up to eight ngspice runs at once, one thread
-each), with the array extracted. For dnl the time is the slowest of the ten
-samples.
+commit b12d103 (2026-12-23, 8 cores, up to eight simulations at once, one
+thread each), with the array extracted. For dnl and the model the time is the
+slowest of the samples.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dnl (10 samples) | 88 s | 95 s | 88 s or less |
-| compliance | 50 s | 99 s | 64 s |
-| transient | 409 s | 412 s | 435 s |
-| stability | 467 s | 855 s | 441 s |
-| trim | 94 s | 111 s | 102 s |
-| wiring | 484 s | not run | not run |
+| dnl (10 samples a corner) | 64 s | 61 s | 56 s |
+| compliance | 43 s | 65 s | 41 s |
+| transient | 338 s | 350 s | 346 s |
+| stability | 404 s | 699 s | 369 s |
+| trim | 63 s | 87 s | 71 s |
+| model, without mismatch | 26 s | 50 s | 28 s |
+| model (10 samples at tt) | 15 s | not run | not run |
+| wiring | 441 s | not run | not run |
+| flow (no corner) | 64 s | | |
 
-The rows took 1218 s and the three planted faults 505 s; the array's own
-configuration took under a minute. The whole of `.ci/run` took 1749 s, against
-2508 to 2801 s for the first circuit, where dnl alone took 351 to 483 s a sample.
-Stability at ss_cold is now the longest single run, because the whole core's
-operating point there falls back to true gmin stepping.
+The rows took 965 s and the four planted faults 493 s; the array's own
+configuration took under a minute. The whole of `.ci/run` took 1487 s, against
+1749 s for the run of fe7d488 before the model and the flow were added, and
+2508 to 2801 s for the first circuit, where dnl alone took 351 to 483 s a
+sample. The model bench takes about 40 CPU s a run without mismatch and 15 s a
+sample, where it skips the whole core (its blocks and the core draw their
+mismatch apart). Stability at ss_cold is still the longest single run.
