@@ -255,6 +255,76 @@ poles and the rise time. The stretch goal gates nothing, so the mirrors were
 left as they are. Mirror handoff keeps the DAC monotonic whatever the ratios
 are, which the dnl and handoff_step rows show on the transistors.
 
+## Output mirror ratio matching
+
+We looked for a way to bring the model's INL under 1 LSB by matching the output
+mirrors better. These runs used the array's schematic, because no drawn array was
+built for them, so their samples are other draws than those of doc/inl.md. As
+designed, the model bench at tt with ten samples gives a ratio sigma of 1.65 % and
+a worst INL of 7.30 LSB.
+
+To split the ratio error we ran a deck of its own at tt with ten samples: the
+input mirror at TRIM 16 and four copies each of three mirror variants, so every
+variant has 40 draws. Each mirror was fed 128 and 256 uA with the pin at 1.5 V,
+and its ratio is the slope between the two points.
+
+| Variant | Ratio sigma |
+|---|---|
+| As designed | 1.03 % |
+| M2's drain forced to IN's voltage by a bench source, no cascode | 1.27 % |
+| As above, with M1 of four units fed four times the current (ratio 6.25) | 0.69 % |
+
+IN sits 5.4 mV (sigma) from VRI and M2's drain 5.4 mV, so the drain of M2 is
+6.8 mV (sigma) away from IN. At L 0.5 the M2 group's current rises by 0.66 % per
+10 mV of drain, which makes the two amplifiers' share of the ratio error only
+0.44 %. Taking it out of the as-designed draws by calculation leaves 1.10 %. The
+two forced-drain variants fit a sigma of about 1.24 % for one W 64 L 0.5 device,
+and M1 alone carries almost all of the error, since the 25 units of M2 add only
+1/25 of its variance. With 40 draws each sigma is known to about 11 %. The model
+bench reads 1.65 % on its own 40 draws of the same mirror, a larger gap than the
+statistics explain that was not run down, so these figures are taken as shares
+rather than absolute values. Smaller amplifier offsets
+were not tried as an attempt, because removing them entirely changes the ratio
+sigma by a few percent of itself.
+
+The attempts below changed a copy of spice/bretrim_outmirror.sp. Each was
+measured with the model bench at tt with ten samples (`signoff sim ... model
+--corner tt --samples 10`), and the stability bench was run at tt for attempts 2
+and 3. The gain switch replica (XGR) and the clamp replica were scaled with M1 in
+every attempt. Gate area counts M1 and M2 only. The gate-line
+capacitance scales with it, about 2.5 pF as designed from the oxide
+capacitance (an estimate, not an extraction).
+
+| Attempt | M1 and M2 | Gate area (um2) | Ratio sigma | Worst INL of ten (LSB) | Median INL (LSB) | Stability at tt |
+|---|---|---|---|---|---|---|
+| As designed | 1 and 25 units, W 64 L 0.5 | 832 | 1.65 % | 7.30 | 4.90 | 55.3 deg or more (sign-off run, worst corner) |
+| 1 | 4 and 100 units, W 64 L 0.5 | 3,328 | 1.40 % | 8.00 | 4.79 | not run |
+| 2 | 1 and 25 units, W 128 L 1 | 3,328 | 0.73 % | 3.26 | 2.32 | 35.8 deg, input loop at code 0 |
+| 3 | 1 and 25 units, W 256 L 2 | 13,312 | 0.33 % | 1.56 | 1.06 | 18.2 deg, input loop at code 0 |
+
+Attempt 1 hardly helps. M1 then runs at a quarter of its current density and
+likely at about half its overdrive, which doubles the weight of a threshold error
+and cancels the larger area.
+
+Attempts 2 and 3 keep W/L and the current density of every device, so the gate
+voltage and the headroom at M2's drain should stay as designed. They were not
+measured, but the figures of the model bench barely move (full scale 25.84
+against 25.85 mA, code 0 at 176 against 178 uA, output conductance 352 against
+362 ppm/V). The ratio sigma falls as the square root of the gate area or
+slightly faster. Attempt 3 meets 1 LSB at five samples of ten, but its gate line
+carries about 40 pF, and the input loop at code 0, which has only M1's
+transconductance against the gate line, falls to 18.2 degrees of phase margin at
+tt against the limit of 45 degrees. Attempt 2, with four times the gate area of
+today, already falls to 35.8 degrees there.
+
+None of the attempts was kept. Every sample at 1 LSB would need a ratio sigma of
+about 0.2 %, that is about 2.7 times the gate area of attempt 3, or some 40 times
+the present M1 and M2. Its 36,000 um2 of gate alone is as large as the drawn unit
+array (35,865 um2). It would also need a new compensation of the input loop and
+of the rise time against a gate line of 100 pF or more, and a whole new sign-off run.
+The stretch goal gates nothing, and mirror handoff keeps the DAC monotonic
+whatever the ratios are.
+
 ## Model agreement at the ends of the trim range
 
 The model's largest error against the whole core is at TRIM 31, where the core
