@@ -297,7 +297,7 @@ capacitance (an estimate, not an extraction).
 
 | Attempt | M1 and M2 | Gate area (um2) | Ratio sigma | Worst INL of ten (LSB) | Median INL (LSB) | Stability at tt |
 |---|---|---|---|---|---|---|
-| As designed | 1 and 25 units, W 64 L 0.5 | 832 | 1.65 % | 7.30 | 4.90 | 55.3 deg or more (sign-off run, worst corner) |
+| As designed | 1 and 25 units, W 64 L 0.5 | 832 | 1.65 % | 7.30 | 4.90 | 55.4 deg or more (sign-off run of b12d103, worst corner) |
 | 1 | 4 and 100 units, W 64 L 0.5 | 3,328 | 1.40 % | 8.00 | 4.79 | not run |
 | 2 | 1 and 25 units, W 128 L 1 | 3,328 | 0.73 % | 3.26 | 2.32 | 35.8 deg, input loop at code 0 |
 | 3 | 1 and 25 units, W 256 L 2 | 13,312 | 0.33 % | 1.56 | 1.06 | 18.2 deg, input loop at code 0 |
