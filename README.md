@@ -71,8 +71,10 @@ reversed at the core) and the array's drain-on-neighbour fault each fail their
 row.
 
 The INL stretch goal is missed because the four output mirrors' ratios spread by
-1.3 to 1.7 % a mirror under mismatch (doc/failures.md, doc/inl.md). It gates
-nothing and stands in signoff/pending.
+1.3 to 1.7 % a mirror under mismatch (doc/failures.md, doc/inl.md). Three
+recorded attempts at larger mirror devices reached 1.56 LSB at best, but broke
+the input loop's phase margin, so none was kept. It gates nothing and stands in
+signoff/pending.
 
 Figures that no row locks, from the same run: the pin carries 169 to 187 uA at
 code 0 (the pre-bias, about 7 LSB), the least saturation margin in the PMOS stack

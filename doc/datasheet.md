@@ -106,7 +106,9 @@ schematics. Mismatch rows use ten fixed-seed samples a corner, except INL
 The INL stretch goal is missed because the four output mirrors' ratios spread
 by 1.3 to 1.7 % (one sigma) under mismatch, and a mirror whose ratio is off
 bends the curve over its 256 codes. With the ratios of a sample set equal in
-the model, INL falls to about 0.2 LSB. DNL and the handoff steps are not
+the model, INL falls to about 0.2 LSB. Larger mirror devices match better but
+load the gate line, and the best one tried (1.56 LSB) left the input loop with
+18 degrees of phase margin, so the mirrors are as drawn. DNL and the handoff steps are not
 affected, because the sub-DAC always lands on the mirror that the next segment
 joins (doc/failures.md, doc/inl.md).
 
