@@ -6,7 +6,6 @@ units, with `#` starting a comment. Every entry must be given exactly once.
 """
 
 import argparse
-import hashlib
 import math
 import numbers
 import re
@@ -138,15 +137,11 @@ def write_parameters(path, params):
 # ICARUS RUN
 
 def _compile(folder):
-    """Compiles the model and its testbench into folder, again only when a source has changed."""
-    image, stamp = folder / "bretrim_tb.vvp", folder / "bretrim_tb.sources"
+    """Compiles the model and its testbench into folder."""
+    image = folder / "bretrim_tb.vvp"
     # The decoder has no timescale of its own, and the model must wake on any word of its parameter arrays.
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-array",
                "-s", "bretrim_tb", "-o", str(image), *map(str, SOURCES)]
-    digest = hashlib.sha256("\0".join(command).encode() + b"".join(source.read_bytes() for source in SOURCES)).hexdigest()
-    if image.exists() and stamp.exists() and stamp.read_text() == digest:
-        return image
-
     image.unlink(missing_ok=True)
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=COMPILE_SECONDS)
@@ -155,7 +150,6 @@ def _compile(folder):
     (folder / "compile.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not image.exists():
         raise ModelError(f"iverilog failed, see {folder / 'compile.log'}")
-    stamp.write_text(digest)
     return image
 
 
