@@ -33,7 +33,10 @@ extraction (capacitance only), and every other block from its SPICE schematic,
 at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C), with ten
 fixed-seed mismatch samples a corner for dnl and handoff_step and ten at tt for
 the model's INL. The commits after it add the datasheet and change documents,
-one picture's resolution and signoff/pending only.
+one picture's resolution, a comment in crossings/bretrim.toml and
+signoff/pending. One also drops the model runner's compile cache in
+tools/model.py, after which the model bench was run again at tt alone (same
+figures) and the tests passed; the whole CI was not run again.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|

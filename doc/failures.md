@@ -258,8 +258,9 @@ are, which the dnl and handoff_step rows show on the transistors.
 ## Output mirror ratio matching
 
 We looked for a way to bring the model's INL under 1 LSB by matching the output
-mirrors better. These runs used the array's schematic, because no drawn array was
-built for them, so their samples are other draws than those of doc/inl.md. As
+mirrors better. These runs were made from commit a008700 with `signoff sim` on
+copies of the output mirror. They used the array's schematic, because no drawn
+array was built for them, so their samples are other draws than those of doc/inl.md. As
 designed, the model bench at tt with ten samples gives a ratio sigma of 1.65 % and
 a worst INL of 7.30 LSB.
 
@@ -327,10 +328,12 @@ whatever the ratios are.
 
 ## Model agreement at the ends of the trim range
 
-The model's largest error against the whole core is at TRIM 31, where the core
-gives 0.26 to 0.31 % less current than the trim law 128/(144 - TRIM) predicts
-from the block parameters at TRIM 16. At TRIM 16 and 0 the error is at most
-0.10 %. The likely cause, not checked by a run of its own, is that the series
+The model's largest error against the whole core is at TRIM 31. In the model
+bench's first runs (commit 26076dc, one run a corner) the core gave 0.26 to
+0.31 % less current there than the trim law 128/(144 - TRIM) predicts from the
+block parameters at TRIM 16, and at most 0.10 % at TRIM 16 and 0. The sign-off
+run of b12d103 reads 0.28 to 0.32 % as the worst of the three trims at each
+corner. At ff_hot that worst is at TRIM 31, with at most 0.13 % at TRIM 16 and 0. The likely cause, not checked by a run of its own, is that the series
 stacks which build 1/8, 1/4 and 1/2 of a unit pass slightly less than their
 share, so the diode keeps a little more than the law counts. The error is well
 inside the 1 % limit, so the law was kept as the circuit is designed.
@@ -373,7 +376,8 @@ stack, VCP rises by 0.09 to 0.13 V over the three corners, each unit keeps
 0.42 V (ss_cold) to 0.56 V (ff_hot) of Vsd, and XNC sinks 3.1 uA. That run gave
 0.115 and 0.093 V (unit, cascode) at ss_hot and 0.099 and 0.145 V at ss_cold,
 the best balance of five sizes from W 0.5 L 4 to W 2 L 8. The drawn array and the
-switch row are unchanged. With the array extracted and two mismatch samples:
+switch row are unchanged. With the array extracted and two mismatch samples
+(`signoff sim` of dnl at commit bf0229d):
 
 | Corner | PMOS margin before | After | dnl after | handoff_step after |
 |---|---|---|---|---|
