@@ -75,8 +75,9 @@ row.
 
 The INL stretch goal is missed because the four output mirrors' ratios spread by
 1.3 to 1.7 % a mirror under mismatch (doc/failures.md, doc/inl.md). Three
-recorded attempts at larger mirror devices reached 1.56 LSB at best, but broke
-the input loop's phase margin, so none was kept. It gates nothing and stands in
+recorded attempts at larger mirror devices reached 1.56 LSB at best. The two
+that helped took the input loop's phase margin at tt to 35.8 and 18.2 degrees,
+so none was kept. It gates nothing and stands in
 signoff/pending.
 
 Figures that no row locks, from the same run: the pin carries 169 to 187 uA at
