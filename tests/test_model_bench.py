@@ -1,20 +1,25 @@
+import math
 import re
-from types import SimpleNamespace
 
 import pytest
 
-from tools import mapping, model_bench, ngspice
+from tools import mapping, model, model_bench, ngspice, plots, trim
 from tools.ngspice import SimulationError
 
+UA = 1e-6
 RATIOS = [24.6, 25.0, 25.3, 25.9]
-PREBIASES = [1.8e-6, 2.0e-6, 2.2e-6, 1.6e-6]
 CONDUCTANCES = [4e-4, -2e-4, 3e-4, 1e-4]
-GROUP_CURRENTS = {group: 64.2e-6 if group.startswith("S") else 1.004e-6 * 2 ** int(group[1]) if group.startswith("B") else 1.1e-6
+UNIT = 1.004e-6
+GROUP_CURRENTS = {group: 64 * UNIT if group.startswith("S") else UNIT * 2 ** int(group[1]) if group.startswith("B") else 1.1e-6
                   for group in model_bench.GROUPS}
+STEP = 0.0012  # relative change of a ratio for one MTRIM step
 
 
-def mirror_output(k, current, pin):
-    return RATIOS[k] * (current + PREBIASES[k]) * (1 + CONDUCTANCES[k] * (pin - model_bench.VREF))
+def mirror_output(k, code, current, pin, shift=1.0):
+    """A mirror of ratio RATIOS[k] on input plus two units, bent by 1 % at 128 uA, moved by MTRIM and the pin."""
+    bend = 1 + 0.01 * math.sin(math.pi * current / 296e-6)
+    return (shift * RATIOS[k] * math.exp(STEP * (code - 64)) * bend * (current + 2 * UNIT)
+            * (1 + CONDUCTANCES[k] * (pin - model_bench.VREF)))
 
 
 def table_text(columns, holds, drift=None):
@@ -33,13 +38,25 @@ def table_text(columns, holds, drift=None):
     return "\n".join(lines) + "\n"
 
 
-def block_columns():
-    holds = len(model_bench.MIRROR_POINTS)
+def block_columns(code, shift=1.0):
+    holds = dict(model_bench.TABLE_RUNS)[code]
+    points = model_bench.MIRROR_POINTS[:holds]
     columns = {f"i(vg_{group.lower()})": [current] * holds for group, current in GROUP_CURRENTS.items()}
     for k in model_bench.MIRRORS:
-        columns[f"i(vout{k})"] = [-mirror_output(k, current, pin) for current, pin in model_bench.MIRROR_POINTS]
+        columns[f"i(vout{k})"] = [-mirror_output(k, code, current, pin, shift) for current, pin in points]
     columns["v(vri)"] = [0.406] * holds
     return columns
+
+
+def block_texts(shift=1.0, drift=None, spoil=None):
+    """{MTRIM: table text} of one block set; spoil(code, columns) may change a table's columns."""
+    texts = {}
+    for code, holds in model_bench.TABLE_RUNS:
+        columns = block_columns(code, shift)
+        if spoil:
+            spoil(code, columns)
+        texts[code] = table_text(columns, holds, drift if code == 127 else None)
+    return texts
 
 
 def core_columns(pins, offsets=(0.0, 0.0, 0.0, 0.0)):
@@ -54,112 +71,133 @@ def read(text):
     return ngspice.read_table(text, "test table")
 
 
-# MIRROR FIT
-
-def test_fit_returns_the_ratio_and_prebias():
-    inputs = model_bench.MIRROR_INPUTS
-    ratio, prebias = model_bench.fit_mirror(inputs, [24.6 * (current + 1.8e-6) for current in inputs])
-    assert ratio == pytest.approx(24.6, rel=1e-9)
-    assert prebias == pytest.approx(1.8e-6, rel=1e-6)
-
-
-def test_fit_keeps_a_negative_offset_negative():
-    inputs = model_bench.MIRROR_INPUTS
-    _, prebias = model_bench.fit_mirror(inputs, [25 * (current - 0.5e-6) for current in inputs])
-    assert prebias == pytest.approx(-0.5e-6, rel=1e-6)
-
-
-def test_fit_residual_of_a_bent_mirror():
-    inputs = (0.0, 128e-6, 256e-6)
-    outputs = [25 * (current + 2e-6) for current in inputs]
-    outputs[1] *= 1.003
-    ratio, prebias = model_bench.fit_mirror(inputs, outputs)
-    # the middle point sits 0.3 % of 3.25 mA high; the line takes a third of it from each end
-    miss = 0.003 * 25 * 130e-6 * 2 / 3
-    assert model_bench.fit_residual_pct(inputs, outputs, ratio, prebias) == pytest.approx(miss / outputs[2] * 100, rel=1e-6)
-
-
-@pytest.mark.parametrize("inputs, outputs", [((0.0, 0.0, 0.0), (1e-3, 2e-3, 3e-3)),
-                                             ((0.0, 1e-4), (1e-3,)),
-                                             ((0.0, 1e-4, 2e-4), (-5e-5, -2.5e-3, -5e-3))])
-def test_fit_refuses_what_is_no_mirror(inputs, outputs):
-    with pytest.raises(SimulationError):
-        model_bench.fit_mirror(inputs, outputs)
-
-
-@pytest.mark.parametrize("per_volt", [4e-4, -3e-4])
-def test_conductance_known_answer_and_sign(per_volt):
-    at_vref = 6.4e-3
-    low, high = (at_vref * (1 + per_volt * (pin - model_bench.VREF)) for pin in model_bench.PIN_ENDS)
-    assert model_bench.conductance(low, high, at_vref) == pytest.approx(per_volt, rel=1e-9)
+def blocks(shift=1.0, drift=None, spoil=None, texts=None):
+    texts = texts or block_texts(shift, drift, spoil)
+    return model_bench.block_parameters({code: read(text) for code, text in texts.items()})
 
 
 # BLOCK TABLE
 
 def test_block_parameters_from_the_table():
-    params, residuals, vri = model_bench.block_parameters(read(table_text(block_columns(), len(model_bench.MIRROR_POINTS))))
+    params, vri = blocks()
     assert params["group"] == pytest.approx(GROUP_CURRENTS, rel=1e-9)
-    assert params["ratio"] == pytest.approx(RATIOS, rel=1e-9)
-    assert params["prebias"] == pytest.approx(PREBIASES, rel=1e-6)
+    assert params["prebias"] == pytest.approx(2 * UNIT, rel=1e-9)
+    assert params["input"] == list(model_bench.MIRROR_INPUTS)
     assert params["conductance"] == pytest.approx(CONDUCTANCES, rel=1e-6)
-    assert max(residuals) < 1e-6
+    for k in model_bench.MIRRORS:
+        for table, code in enumerate(model.TABLE_CODES):
+            expected = [mirror_output(k, code, current, model_bench.VREF) for current in model_bench.MIRROR_INPUTS]
+            assert params["output"][k][table] == pytest.approx(expected, rel=1e-9)
+    assert params["output"][3][2][5] > params["output"][3][1][5] > params["output"][3][0][5]
     assert vri == pytest.approx(0.406)
     assert (params["iref_ref"], params["trim_ref"], params["vref"]) == (16e-6, 16, 1.5)
 
 
+def test_block_parameters_make_a_model_file(tmp_path):
+    params, _ = blocks()
+    model.write_parameters(tmp_path / "blocks.params", params)
+    assert model.read_parameters(tmp_path / "blocks.params") == params
+
+
+def test_runs_hold_every_table_entry_once():
+    assert sorted(code for code, _ in model_bench.TABLE_RUNS) == sorted(model.TABLE_CODES)
+    assert model_bench.MIRROR_INPUTS[0] == 0 and len(model_bench.MIRROR_INPUTS) == model.POINTS
+    for code, holds in model_bench.TABLE_RUNS:
+        assert [current for current, pin in model_bench.MIRROR_POINTS[:model.POINTS]] == list(model_bench.MIRROR_INPUTS)
+        assert holds == (model.POINTS + 2 if code == 64 else model.POINTS)
+    # the input only rises within a run
+    currents = [current for current, _ in model_bench.MIRROR_POINTS]
+    assert currents == sorted(currents)
+
+
 @pytest.mark.parametrize("share, settled", [(3 * model_bench.SETTLED, False), (0.3 * model_bench.SETTLED, True)])
 def test_hold_must_have_settled(share, settled):
-    text = table_text(block_columns(), len(model_bench.MIRROR_POINTS), drift={"i(vout2)": share})
     if settled:
-        model_bench.block_parameters(read(text))
+        blocks(drift={"i(vout2)": share})
     else:
         with pytest.raises(SimulationError, match="second half of hold"):
-            model_bench.block_parameters(read(text))
+            blocks(drift={"i(vout2)": share})
+
+
+def test_mirror_that_does_not_rise_fails():
+    def spoil(code, columns):
+        if code == 0:
+            columns["i(vout1)"][3] = columns["i(vout1)"][2]
+    with pytest.raises(SimulationError, match="mirror 1 .* MTRIM 0"):
+        blocks(spoil=spoil)
 
 
 def test_missing_column_fails():
-    columns = block_columns()
-    del columns["i(vg_b3)"]
+    def spoil(code, columns):
+        if code == 64:
+            del columns["i(vg_b3)"]
     with pytest.raises(SimulationError, match="no column"):
-        model_bench.block_parameters(read(table_text(columns, len(model_bench.MIRROR_POINTS))))
+        blocks(spoil=spoil)
+
+
+def test_missing_table_fails():
+    texts = block_texts()
+    del texts[127]
+    with pytest.raises(SimulationError, match="tables at MTRIM"):
+        blocks(texts=texts)
 
 
 def test_group_current_of_the_wrong_sign_fails():
-    columns = block_columns()
-    columns["i(vg_s7)"] = [-value for value in columns["i(vg_s7)"]]
+    def spoil(code, columns):
+        columns["i(vg_s7)"] = [-value for value in columns["i(vg_s7)"]]
     with pytest.raises(SimulationError, match="S7"):
-        model_bench.block_parameters(read(table_text(columns, len(model_bench.MIRROR_POINTS))))
+        blocks(spoil=spoil)
 
 
 def test_short_table_fails():
-    text = table_text(block_columns(), len(model_bench.MIRROR_POINTS))
+    texts = block_texts()
+    texts[0] = "\n".join(texts[0].splitlines()[:-2])
     with pytest.raises(SimulationError, match="samples"):
-        model_bench.block_parameters(read("\n".join(text.splitlines()[:-2])))
+        blocks(texts=texts)
+
+
+@pytest.mark.parametrize("where", [(0, 0, 0), (3, 2, 7)])
+def test_set_shift_is_the_largest_in_either_place(where):
+    first, _ = blocks()
+    second, _ = blocks()
+    k, table, i = where
+    second["output"][k][table][i] *= 1.003
+    other = (3, 2, 7) if where == (0, 0, 0) else (0, 0, 0)
+    second["output"][other[0]][other[1]][other[2]] *= 0.999
+    assert model_bench.set_shift_pct(first, second) == pytest.approx(0.3, rel=1e-9)
+    assert model_bench.set_shift_pct(first, first) == 0
 
 
 # CORE TABLE
 
 def core_pins(scale=1.0):
-    return {(trim, code): scale * (0.18e-3 + code * 25e-6) * (128 / (144 - trim)) / (128 / 128)
-            for trim, code in model_bench.CORE_POINTS}
+    return {((trim_code, mtrim), code): scale * (0.18e-3 + code * 25e-6) * (128 / (144 - trim_code)) * math.exp(STEP * (mtrim - 64))
+            for (trim_code, mtrim), code in model_bench.CORE_POINTS}
 
 
-def test_core_currents_by_trim_and_code():
+def test_core_points_visit_every_setting_at_every_code():
+    assert sorted(model_bench.CORE_POINTS) == sorted((setting, code) for setting in model_bench.CORE_SETTINGS for code in model_bench.CODES)
+    assert {trim_code for trim_code, mtrim in model_bench.CORE_SETTINGS if mtrim == 64} == {0, 16, 31}
+    assert {mtrim for trim_code, mtrim in model_bench.CORE_SETTINGS if trim_code == 16} == {0, 64, 127}
+
+
+def test_core_currents_by_setting_and_code():
     pins = core_pins()
-    found, offset = model_bench.core_currents(read(table_text(core_columns(pins, (0.001, -0.004, 0.002, 0.0)), 6)))
+    holds = len(model_bench.CORE_POINTS)
+    found, offset = model_bench.core_currents(read(table_text(core_columns(pins, (0.001, -0.004, 0.002, 0.0)), holds)))
     assert found == pytest.approx(pins, rel=1e-9)
     assert offset == pytest.approx(0.004, rel=1e-6)
 
 
 @pytest.mark.parametrize("offsets", [(0.003, 0.0, 0.0, -0.001), (0.0, 0.001, 0.0, -0.003)])
 def test_offset_is_the_largest_in_either_order(offsets):
-    _, offset = model_bench.core_currents(read(table_text(core_columns(core_pins(), offsets), 6)))
+    _, offset = model_bench.core_currents(read(table_text(core_columns(core_pins(), offsets), len(model_bench.CORE_POINTS))))
     assert offset == pytest.approx(0.003, rel=1e-6)
 
 
 def test_sourcing_pin_fails():
     with pytest.raises(SimulationError, match="sinking"):
-        model_bench.core_currents(read(table_text(core_columns(core_pins(-1.0)), 6)))
+        model_bench.core_currents(read(table_text(core_columns(core_pins(-1.0)), len(model_bench.CORE_POINTS))))
 
 
 # TABLE READER
@@ -195,18 +233,43 @@ def test_holds_pwl_moves_between_holds():
     assert ngspice.holds_pwl([0, 1.8], 2e-3) == "PWL(0 0 0.002 0 0.00200001 1.8 0.004 1.8)"
 
 
-def test_core_deck_steps_trim_and_code():
+def test_core_deck_steps_trim_mtrim_and_code():
     text = model_bench.core_deck("h.spice", "c.spice", 1.62, -20)
     holds = len(model_bench.CORE_POINTS)
     for bit in model_bench.TRIM_BITS:
-        expected = [1.62 * (trim >> bit & 1) for trim, _ in model_bench.CORE_POINTS]
+        expected = [1.62 * (trim_code >> bit & 1) for (trim_code, _), _ in model_bench.CORE_POINTS]
         assert pwl_levels(source_line(text, f"VT{bit}"), holds) == pytest.approx(expected)
+    for bit in range(7):
+        expected = [1.62 * (mtrim >> bit & 1) for (_, mtrim), _ in model_bench.CORE_POINTS]
+        assert pwl_levels(source_line(text, f"VM{bit}"), holds) == pytest.approx(expected)
+        for k in range(4):
+            assert f"RM{k}_{bit} NM{bit} MTRIM{k}_{bit} 1k" in text
     for name in ("SEG1", "SEG4", "SEG15", "LSEL5_0", "LSEL5_3", "LSEL0_4"):
         expected = [1.62 * mapping.controls(code)[name] for _, code in model_bench.CORE_POINTS]
         assert pwl_levels(source_line(text, f"V{name}"), holds) == pytest.approx(expected)
     assert "VPIN ILED 0 1.5" in text and ".temp -20" in text and "set num_threads=1" in text
-    assert re.search(r"(?m)^XDUT VDD 0 IREF TRIM0 .* LSEL5_4 ILED bretrim_core$", text)
+    assert re.search(r"(?m)^XDUT VDD 0 IREF TRIM0 .* MTRIM3_6 SEG1 .* LSEL5_4 ILED bretrim_core$", text)
     assert f"tran 0.001 {holds * 2e-3:g} 0 0.001" in text
+
+
+def test_block_deck_runs_the_trim_point_then_the_corner_in_one_simulation():
+    text = model_bench.block_deck("h.spice", "c.spice", 1.62, -20)
+    control = text[text.index(".control"):]
+    steps = [line for line in control.splitlines() if line.split()[:1] in (["option"], ["alter"], ["tran"], ["wrdata"], ["reset"])]
+    expected = []
+    for set_name, (vdd, temp) in zip(("trimpoint", "corner"), ((1.8, 27), (1.62, -20))):
+        expected += [f"option temp={temp:g}", f"alter vdd dc={vdd:g}"]
+        for code, holds in ((64, 10), (0, 8), (127, 8)):
+            expected += [f"alter vm{bit} dc={vdd * (code >> bit & 1):g}" for bit in range(7)]
+            expected += [f"tran 0.001 {holds * 2e-3:g} 0 0.001", f"wrdata {set_name}_mtrim{code}.txt"]
+    assert [" ".join(line.split()[:2]) if line.startswith("wrdata") else line for line in steps] == expected
+    assert "VDD VDD 0 1.8" in text and ".temp -20" in text and "alterparam" not in text and "reset" not in control
+    # logic levels follow the altered supply
+    assert "RT4 VDD TRIM4 1k" in text and "RT0 0 TRIM0 1k" in text and "RSEG15 VDD SEG15 1k" in text
+    for bit in range(7):
+        assert f"VM{bit} NM{bit} 0 0" in text
+        for k in range(4):
+            assert f"RM{k}_{bit} NM{bit} MTRIM{k}_{bit} 1k" in text
 
 
 def test_block_deck_holds_every_node_at_vri_and_feeds_each_mirror():
@@ -217,74 +280,167 @@ def test_block_deck_holds_every_node_at_vri_and_feeds_each_mirror():
     for group in model_bench.GROUPS:
         assert f"VG_{group} G_{group} {group} 0" in text
     for k in model_bench.MIRRORS:
-        assert f"XOM{k} VDD 0 VBP VRI IN{k} OUT{k} bretrim_outmirror" in text
+        assert f"XOM{k} VDD 0 VBP VRI IN{k} OUT{k} " + " ".join(f"MTRIM{k}_{bit}" for bit in range(7)) + " bretrim_outmirror" in text
         assert pwl_levels(source_line(text, f"IIN{k}"), holds) == pytest.approx([current for current, _ in model_bench.MIRROR_POINTS])
         assert pwl_levels(source_line(text, f"VOUT{k}"), holds) == pytest.approx([pin for _, pin in model_bench.MIRROR_POINTS])
-    assert pwl_levels(source_line(text, "VT4"), holds) == pytest.approx([1.8] * holds)
-    assert pwl_levels(source_line(text, "VT0"), holds) == pytest.approx([0.0] * holds)
+
+
+# MODEL FIGURES
+
+def test_mirror_bows_of_known_spans():
+    currents = [float(code) for code in range(1024)]
+    for code in range(256, 513):
+        currents[code] += 0.5 * math.sin(math.pi * (code - 256) / 256)
+    for code in range(768, 1024):
+        currents[code] -= 0.25 * math.sin(math.pi * (code - 768) / 255)
+    bows = model_bench.mirror_bows_lsb(currents)
+    assert bows == pytest.approx([0, 0.5, 0, 0.25 * math.sin(math.pi * 128 / 255)], abs=1e-9)
+
+
+def flat_parameters(errors, shift=1.0):
+    """Mirrors of ratio 25 (1 + error) at MTRIM 64, moved by STEP a code, flat along the input."""
+    params = model.nominal_parameters()
+    params["output"] = [[[shift * 25 * (1 + error) * math.exp(STEP * (code - 64)) * (current + params["prebias"])
+                          for current in params["input"]] for code in model.TABLE_CODES] for error in errors]
+    return params
+
+
+def flat_currents(params, trim_code, mtrims):
+    """The same mirrors' pin current at every code, worked out apart from the model."""
+    scale = 128 / (144 - trim_code) / (128 / 128)
+    ratios = [params["output"][k][1][0] / params["prebias"] * math.exp(STEP * (mtrims[k] - 64)) for k in range(4)]
+    return [sum(ratios[k] * (model.mirror_input(params, k, code) + params["prebias"]) * scale for k in range(4)) for code in range(1024)]
+
+
+@pytest.mark.parametrize("errors", [(0.02, -0.015, 0.01, -0.005), (-0.01, 0.004, -0.02, 0.015)])
+def test_procedure_on_a_known_set(tmp_path, errors):
+    trimpoint = flat_parameters(errors)
+    # the corner's mirrors all run 2 % higher, which moves full scale but not the INL
+    corner = flat_parameters(errors, shift=1.02)
+    corner["group"]["S6"] *= 1.004
+    model.write_parameters(tmp_path / "trimpoint.params", trimpoint)
+    model.write_parameters(tmp_path / "corner.params", corner)
+    figures = model_bench.model_figures(model, tmp_path / "corner.params", tmp_path / "trimpoint.params", tmp_path, 1.62)
+
+    expected_trim, expected_mtrims, steps = trim.procedure(lambda trim_code, mtrims, code: flat_currents(trimpoint, trim_code, mtrims)[code])
+    assert figures["trim_code"] == expected_trim
+    assert [figures[f"mtrim_{k}"] for k in range(4)] == expected_mtrims
+    assert figures["procedure_reads"] == len(steps)
+    # each mirror code moves its ratio against the error: a high mirror gets a low code
+    for k, error in enumerate(errors):
+        assert (expected_mtrims[k] - 64) * error < 0
+        assert abs(expected_mtrims[k] - 64 + math.log(1 + error) / STEP) < 3
+
+    trimmed = flat_currents(corner, expected_trim, expected_mtrims)
+    untrimmed = flat_currents(corner, 16, (64,) * 4)
+    # the datasheet's linearity curves are drawn from these listings
+    before, after = (plots.read_model_sweep(tmp_path / "model" / name) for name in plots.MODEL_SWEEPS)
+    assert after == pytest.approx(trimmed, rel=1e-9)
+    assert before == pytest.approx(untrimmed, rel=1e-9)
+    assert figures["inl_max_lsb"] == pytest.approx(model.inl_max_lsb(trimmed), rel=1e-6)
+    assert figures["inl_untrimmed_lsb"] == pytest.approx(model.inl_max_lsb(untrimmed), rel=1e-6)
+    assert figures["inl_max_lsb"] < 0.6 < 3 < figures["inl_untrimmed_lsb"]
+    # without a bow a perfect chord trim leaves the array's own INL only, here S6's 0.256 units
+    ideal = [sum(25 * (model.mirror_input(corner, k, code) + corner["prebias"]) for k in range(4)) for code in range(1024)]
+    assert figures["inl_chord_lsb"] == pytest.approx(model.inl_max_lsb(ideal), rel=1e-6)
+    assert figures["inl_chord_lsb"] == pytest.approx(0.256 * (1 - 384 / 1023), rel=0.02)
+    for k, error in enumerate(errors):
+        assert figures[f"chord_error_{k}_pct"] == pytest.approx(((1 + error) * 1.02 - 1) * 100, rel=1e-6)
+        # S6 steps half way along mirror 1's span
+        assert figures[f"trimmed_bow_{k}_lsb"] == pytest.approx(0.128 if k == 1 else 0, abs=2e-3)
 
 
 # WHOLE BENCH
-# The simulator and the model are stood in for, so only the bench's own arithmetic runs.
+# The simulator is stood in for, and the model is the real one.
 
-def stand_in_model(trim_error):
-    """A model whose current is the transistors' nominal law; trim_error[trim] scales its output."""
-    def run_model(path, folder, trim=16, vpin=1.5, **_):
-        return [(0.18e-3 + code * 25e-6) * (128 / (144 - trim)) / (128 / 128) * trim_error.get(trim, 1.0) for code in range(1024)]
-
-    def agreement_pct(model_current, transistor_current):
-        return abs(model_current - transistor_current) / transistor_current * 100
-
-    return SimpleNamespace(
-        write_parameters=lambda path, params: path.write_text("stand-in\n"),
-        run_model=run_model, agreement_pct=agreement_pct,
-        worst_agreement_pct=lambda pairs: max(agreement_pct(*pair) for pair in pairs),
-        inl_max_lsb=lambda currents: 0.25, dnl_max_lsb=lambda currents: 0.125)
-
-
-def stand_in_run(tmp_path, pins, write_core=True):
+def stand_in_run(pins, write_core=True):
     def run(text, folder, name, timeout=900):
         if name == "blocks":
-            (folder / "blocks.txt").write_text(table_text(block_columns(), len(model_bench.MIRROR_POINTS)))
+            for set_name, shift in zip(model_bench.SETS, (1.0, 1.01)):
+                for code, block_text in block_texts(shift).items():
+                    (folder / model_bench.table_file(set_name, code)).write_text(block_text)
         elif write_core:
             (folder / "core.txt").write_text(table_text(core_columns(pins), len(model_bench.CORE_POINTS)))
         return ""
     return run
 
 
-@pytest.mark.parametrize("trim_error, worst_trim", [({0: 1.004, 31: 1.002}, 0), ({0: 1.002, 31: 0.996}, 31)])
-def test_agreement_is_the_worst_trim_of_each_code(tmp_path, monkeypatch, trim_error, worst_trim):
-    monkeypatch.setattr(ngspice, "run", stand_in_run(tmp_path, core_pins()))
-    figures, notes = model_bench.measure(stand_in_model(trim_error), tmp_path, "h", "c", 1.8, 27, "")
+def model_pins(folder):
+    with model.Reader(folder / "corner.params", folder / "check", model_bench.VREF, vdd=1.8) as read:
+        return {point: read(point[0][0], (point[0][1],) * 4, point[1]) for point in model_bench.CORE_POINTS}
+
+
+def measured(tmp_path, monkeypatch, pins=None, seed="", vdd=1.8, temp=27):
+    monkeypatch.setattr(ngspice, "run", stand_in_run(pins or {}, write_core=pins is not None))
+    return model_bench.measure(model, tmp_path, "h", "c", vdd, temp, seed)
+
+
+@pytest.mark.parametrize("worst, other", [(((0, 64), 255), ((16, 127), 255)), (((16, 127), 255), ((0, 64), 255))])
+def test_agreement_is_the_worst_setting_of_each_code(tmp_path, monkeypatch, worst, other):
+    measured(tmp_path, monkeypatch, seed="1")
+    pins = model_pins(tmp_path)
+    pins[worst] /= 1.004
+    pins[other] /= 0.998
+    figures, notes = measured(tmp_path, monkeypatch, pins)
     assert notes == []
-    assert figures["agree_255_pct"] == pytest.approx(abs(trim_error[worst_trim] - 1) * 100, rel=1e-6)
-    assert figures["agree_1023_pct"] == pytest.approx(abs(trim_error[worst_trim] - 1) * 100, rel=1e-6)
-    assert figures["agree_1023_trim16_pct"] == pytest.approx(0, abs=1e-9)
-    assert figures["core_1023_trim16_ma"] == pytest.approx((0.18e-3 + 1023 * 25e-6) * 1e3)
-    assert figures["ratio_3"] == pytest.approx(RATIOS[3]) and figures["prebias_0_ua"] == pytest.approx(1.8)
-    assert figures["inl_max_lsb"] == 0.25
-
-
-def test_agreement_keeps_the_codes_apart(tmp_path, monkeypatch):
-    pins = core_pins()
-    pins[16, 255] *= 1.005
-    monkeypatch.setattr(ngspice, "run", stand_in_run(tmp_path, pins))
-    figures, _ = model_bench.measure(stand_in_model({}), tmp_path, "h", "c", 1.8, 27, "")
-    assert figures["agree_255_pct"] == pytest.approx(100 * (1 - 1 / 1.005), rel=1e-6)
+    assert figures["agree_255_pct"] == pytest.approx(0.4, rel=1e-6)
     assert figures["agree_1023_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["agree_128_pct"] == pytest.approx(0, abs=1e-9)
+    (trim_code, mtrim), code = worst
+    assert figures[f"agree_{code}_trim{trim_code}_mtrim{mtrim}_pct"] == pytest.approx(0.4, rel=1e-6)
+    assert figures[f"core_{code}_trim{trim_code}_mtrim{mtrim}_ma"] == pytest.approx(pins[worst] * 1e3)
 
 
-def test_mismatch_sample_leaves_out_the_core(tmp_path, monkeypatch):
-    monkeypatch.setattr(ngspice, "run", stand_in_run(tmp_path, core_pins(), write_core=False))
-    figures, notes = model_bench.measure(stand_in_model({}), tmp_path, "h", "c", 1.8, 27, "3")
-    assert "inl_max_lsb" in figures and not any(name.startswith("agree") for name in figures)
+def test_bench_reads_both_sets(tmp_path, monkeypatch):
+    figures, notes = measured(tmp_path, monkeypatch, seed="3", vdd=1.62, temp=-20)
     assert len(notes) == 1 and notes[0].startswith("#")
+    assert not any(name.startswith("agree") for name in figures)
+    assert figures["set_shift_pct"] == pytest.approx(1.0, rel=1e-6)
+    trimpoint = model.read_parameters(tmp_path / "trimpoint.params")
+    corner = model.read_parameters(tmp_path / "corner.params")
+    assert corner["output"][2][1][3] == pytest.approx(1.01 * trimpoint["output"][2][1][3], rel=1e-12)
+    assert figures["conductance_1_ppm_per_v"] == pytest.approx(CONDUCTANCES[1] * 1e6, rel=1e-6)
+    assert 0 < figures["inl_max_lsb"] < figures["inl_untrimmed_lsb"]
 
 
 def test_missing_core_output_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(ngspice, "run", stand_in_run(tmp_path, core_pins(), write_core=False))
+    monkeypatch.setattr(ngspice, "run", stand_in_run({}, write_core=False))
     with pytest.raises(OSError):
-        model_bench.measure(stand_in_model({}), tmp_path, "h", "c", 1.8, 27, "")
+        model_bench.measure(model, tmp_path, "h", "c", 1.8, 27, "")
+
+
+def test_missing_corner_set_fails(tmp_path, monkeypatch):
+    def run(text, folder, name, timeout=900):
+        for code, block_text in block_texts().items():
+            (folder / model_bench.table_file("trimpoint", code)).write_text(block_text)
+        return ""
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(OSError):
+        model_bench.measure(model, tmp_path, "h", "c", 1.62, -20, "1")
+
+
+def test_trim_point_corner_runs_one_set(tmp_path, monkeypatch):
+    deck = model_bench.block_deck("h", "c", 1.8, 27)
+    assert deck.count("option temp=") == 1
+    assert "corner_mtrim" not in deck
+    assert model_bench.block_deck("h", "c", 1.8, 85).count("option temp=") == 2
+
+    def run(text, folder, name, timeout=900):
+        for code, block_text in block_texts().items():
+            (folder / model_bench.table_file("trimpoint", code)).write_text(block_text)
+        return ""
+    monkeypatch.setattr(ngspice, "run", run)
+    figures, _ = model_bench.measure(model, tmp_path, "h", "c", 1.8, 27, "1")
+    assert figures["set_shift_pct"] == 0
+    assert model.read_parameters(tmp_path / "corner.params") == model.read_parameters(tmp_path / "trimpoint.params")
+
+
+def test_decks_keep_only_their_vectors():
+    decks = {model_bench.block_deck("h", "c", 1.62, -20): model_bench.block_vectors(),
+             model_bench.core_deck("h", "c", 1.62, -20): model_bench.core_vectors()}
+    for deck, vectors in decks.items():
+        saves = [line.split()[1:] for line in deck.splitlines() if line.startswith(".save")]
+        assert saves == [vectors]
 
 
 # SIMULATOR LOG
