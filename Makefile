@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup decoder array layout layout-png test logic pytest trim crossings inl plots signoff clean
+.PHONY: all setup decoder array layout layout-png test logic pytest trim crossings noise inl plots signoff clean
 
 all: decoder $(BUILD)/bretrim_array.sp layout
 
@@ -59,7 +59,9 @@ logic:
 	bash tests/logic/run_logic.sh $(BUILD)/logic
 
 # PRODUCTION TRIM
-# The tester's steps at 1.8 V and 27 C on the typical transistors.
+# The tester's whole procedure (TRIM, I(0), then MTRIM0 to MTRIM3) at 1.8 V and
+# 27 C on the typical transistors, each step printed as a tester would copy it,
+# then full scale with the LED model. --sweep gives full scale at every TRIM.
 trim: setup
 	$(PYTHON) tools/trim.py --process tt --folder $(BUILD)/trim
 
@@ -80,11 +82,18 @@ crossings: setup all
 	signoff sim crossings/bretrim.toml stability_codes stability_switch \
 	  --corner $(SIGNOFF_CORNERS) $(SIM_JOBS) --out $(BUILD)/crossings/codes
 
+# MIRROR NOISE
+# Outside CI: one output mirror's current noise at full scale, and the ratio
+# trim's share of it, at the sign-off corners.
+noise: setup
+	signoff sim crossings/bretrim.toml mirror_noise --corner $(SIGNOFF_CORNERS) $(SIM_JOBS) --out $(BUILD)/noise
+
 # MODEL INL
-# Outside CI: the model over all codes at ten mismatch samples of each sign-off
-# corner, from block parameters measured on the transistors of each run, with
-# the worst INL and DNL kept in doc/inl.md. INL_SAMPLES, INL_CORNERS and INL_DOC
-# shorten a trial run.
+# Outside CI: the model bench at ten mismatch samples of each sign-off corner.
+# Each run measures the mirror tables on the transistors, trims the model by the
+# production procedure and reads INL and DNL over all codes, which doc/inl.md
+# keeps before and after trim. INL_SAMPLES, INL_CORNERS and INL_DOC shorten a
+# trial run.
 INL_SAMPLES ?= 10
 INL_CORNERS ?= $(SIGNOFF_CORNERS)
 INL_DOC ?= doc/inl.md
@@ -92,12 +101,12 @@ INL_DOC ?= doc/inl.md
 inl: setup all
 	signoff sim signoff/bretrim.toml model --corner $(INL_CORNERS) --samples $(INL_SAMPLES) $(SIM_JOBS) --out $(BUILD)/inl
 	$(PYTHON) tools/inl_table.py $(BUILD)/inl/spec/model $(INL_DOC) \
-	  --source "commit $$(git describe --always --dirty 2>/dev/null || echo unknown)"
+	  --source "\`make inl\` at commit $$(git describe --always --dirty 2>/dev/null || echo unknown)"
 
 # DATASHEET CURVES
 # Outside CI. matplotlib is fetched into build/ for this target alone. The
 # settling, compliance and trim runs are the benches' own, and the linearity
-# curves are the tt samples of `make inl`.
+# curves are the trimmed tt samples of `make inl`.
 PLOTS := $(BUILD)/plots
 
 plots: inl

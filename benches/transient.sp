@@ -55,17 +55,34 @@ RC7 NLOW CODE7 100
 RC8 NHIGH CODE8 100
 RC9 NHIGH CODE9 100
 
-XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK RST_N
+.include mirror_trim.inc
+
+XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ MTRIM0_0 MTRIM0_1 MTRIM0_2 MTRIM0_3 MTRIM0_4 MTRIM0_5 MTRIM0_6 MTRIM1_0 MTRIM1_1 MTRIM1_2 MTRIM1_3 MTRIM1_4 MTRIM1_5 MTRIM1_6 MTRIM2_0 MTRIM2_1 MTRIM2_2 MTRIM2_3 MTRIM2_4 MTRIM2_5 MTRIM2_6 MTRIM3_0 MTRIM3_1 MTRIM3_2 MTRIM3_3 MTRIM3_4 MTRIM3_5 MTRIM3_6 CLK RST_N
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 ILED bretrim
 
-.save i(vled) i(vdd) v(iled) v(vdd)
+* SAVED SIGNALS
+* The LED junction's own current makes the light. The pin's current also charges
+* the LED model's 50 pF, so both are written. Mirror 0 carries every rise, and
+* its nodes are kept for reading a rise apart.
+.save i(vled) i(vdd) v(iled) v(vdd) @d.xled.dj[id]
+.save v(xdut.xcore.in0) v(xdut.xcore.vri) v(xdut.xcore.xom0.gate) v(xdut.xcore.xom0.gate1)
+.save v(xdut.xcore.xom0.cascgate) v(xdut.xcore.xom0.mdrain) v(xdut.xcore.xom0.fold)
+.save @m.xdut.xcore.xom0.xcfw.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xdut.xcore.xom0.xsa.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xdut.xcore.xom0.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 .control
 set numdgt=10
 tran 0.2n $&stop 0 1n
 let led_current = -i(vled)
 let idd = -i(vdd)
-wrdata transient_wave.txt led_current idd v(iled)
+let junction = @d.xled.dj[id]
+wrdata transient_wave.txt led_current idd v(iled) junction
+let follower = @m.xdut.xcore.xom0.xcfw.msky130_fd_pr__nfet_01v8_lvt[id]
+let assist = -@m.xdut.xcore.xom0.xsa.msky130_fd_pr__pfet_01v8_lvt[id]
+let m1 = @m.xdut.xcore.xom0.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata transient_mirror0.txt v(xdut.xcore.in0) v(xdut.xcore.vri) v(xdut.xcore.xom0.gate) v(xdut.xcore.xom0.gate1) v(xdut.xcore.xom0.cascgate) v(xdut.xcore.xom0.mdrain) v(xdut.xcore.xom0.fold) follower assist m1
 shell rm -f transient_steps.txt
 let rail = v(vdd)[0]
 echo supply $&rail >> transient_steps.txt

@@ -137,8 +137,9 @@ def overshoot(time, value, edge, end):
 
 
 def figures(waves, steps, supply):
-    time, led, supply_current, pin = waves
-    found, rises, falls, overshoots, tails, drifts = {}, [], [], [], [], []
+    time, led, supply_current, pin, junction = waves
+    found, rises, falls, tails, drifts = {}, [], [], [], []
+    overshoots = {"rise_overshoot_pct": [], "pin_overshoot_pct": []}
     for kind, edge, end in steps:
         if kind == "full":
             current = mean(time, led, end - 4 * HOLD, end)
@@ -152,14 +153,17 @@ def figures(waves, steps, supply):
             if tail is not None:
                 tails.append(tail * 1e9)
             if kind == "rise":
-                overshoots.append(overshoot(time, led, edge, end))
+                overshoots["rise_overshoot_pct"].append(overshoot(time, junction, edge, end))
+                overshoots["pin_overshoot_pct"].append(overshoot(time, led, edge, end))
     for name, times in (("rise", rises), ("fall", falls)):
         if times:
             found[f"settle_{name}_ns"] = max(times)
             for index, value in enumerate(times, 1):
                 found[f"settle_{name}{index}_ns"] = value
-    if overshoots and None not in overshoots:
-        found["rise_overshoot_pct"] = max(overshoots)
+    # a rise without a settled level leaves its figure out, so the row fails
+    for name, values in overshoots.items():
+        if values and None not in values:
+            found[name] = max(values)
     if tails:
         found["settle_tail_max_ns"] = max(tails)
     if drifts:
@@ -175,8 +179,8 @@ def main(argv=None):
             waves = read_waves(handle.read())
         with open(os.path.join(folder, "transient_steps.txt")) as handle:
             steps, supply = read_steps(handle.read())
-        if len(waves) != 4:
-            raise BadInput(f"expected time and three waves, found {len(waves)} columns")
+        if len(waves) != 5:
+            raise BadInput(f"expected time and four waves, found {len(waves)} columns")
         found = figures(waves, steps, supply)
     except (OSError, BadInput) as error:
         print(f"transient_post: {folder}: {error}", file=sys.stderr)

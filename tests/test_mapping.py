@@ -39,3 +39,20 @@ def test_controls_of_a_handoff_code():
 def test_bad_code_fails(code):
     with pytest.raises(ValueError):
         mapping.controls(code)
+
+
+def test_mirror_trim_sources_set_each_mirror_code():
+    lines = mapping.mirror_trim_sources(1.8, (0, 64, 127, 5))
+    levels = {line.split()[2]: line.split()[1] for line in lines if line.startswith("RMT")}
+    assert len(levels) == 28
+    assert [levels[f"MTRIM0_{bit}"] for bit in range(7)] == ["NMT0"] * 7
+    assert [levels[f"MTRIM1_{bit}"] for bit in range(7)] == ["NMT0"] * 6 + ["NMT1"]
+    assert [levels[f"MTRIM2_{bit}"] for bit in range(7)] == ["NMT1"] * 7
+    assert [levels[f"MTRIM3_{bit}"] for bit in range(7)] == ["NMT1", "NMT0", "NMT1"] + ["NMT0"] * 4
+    assert "VMT1 NMT1 0 1.8" in lines and "VMT0 NMT0 0 0" in lines
+
+
+@pytest.mark.parametrize("codes", [(64, 64, 64), (64, 64, 64, 128), (64, 64, 64, -1), (64, 64, 64, 1.5)])
+def test_mirror_trim_sources_refuse_a_bad_code(codes):
+    with pytest.raises(ValueError):
+        mapping.mirror_trim_sources(1.8, codes)

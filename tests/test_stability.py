@@ -112,7 +112,7 @@ def test_bad_jobs_fail(text):
 
 
 def fake_bench(monkeypatch, margins, failing=None):
-    """Each code's loops read margins[code]; the first code finishes last."""
+    """Each code's loops read margins[code]; the first code's operating point finishes last."""
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, "/nonexistent")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
@@ -120,16 +120,22 @@ def fake_bench(monkeypatch, margins, failing=None):
     later = threading.Event()
     first = next(iter(margins))
 
-    def run_code(code, *_):
+    def operating_point(code, *_):
         if code == first:
             later.wait(timeout=10)
         else:
             later.set()
-        if code == failing:
-            raise stability.StabilityError(f"ngspice failed at code {code}")
-        return {f"xom0_input_{code}": margins[code], f"xdr0_regulator_{code}": margins[code] + 10}
+        return {"vdd": 1.8, "node": code}
 
-    monkeypatch.setattr(stability, "run_code", run_code)
+    def run_group(code, group, nodeset, *_):
+        assert nodeset == {"vdd": 1.8, "node": code}
+        if code == failing and group == 1:
+            raise stability.StabilityError(f"ngspice failed at code {code}")
+        return {f"xom{group}_input_{code}": margins[code] + group, f"xdr{group}_regulator_{code}": margins[code] + 10}
+
+    monkeypatch.setattr(stability, "operating_point", operating_point)
+    monkeypatch.setattr(stability, "run_group", run_group)
+    monkeypatch.setattr(stability, "GROUPS", 2)
 
 
 def printed(capsys):
@@ -142,7 +148,8 @@ def test_two_jobs_keep_the_order_and_the_least(monkeypatch, capsys, margins):
     assert stability.main(["--codes", "12,16", "--jobs", "2"]) == 0
     lines = printed(capsys)
     assert lines[0] == ["pm_min_deg", "50"]
-    assert [name for name, _ in lines[1:]] == ["pm_xom0_input_12", "pm_xdr0_regulator_12", "pm_xom0_input_16", "pm_xdr0_regulator_16"]
+    assert [name for name, _ in lines[1:]] == ["pm_xom0_input_12", "pm_xdr0_regulator_12", "pm_xom1_input_12", "pm_xdr1_regulator_12",
+                                               "pm_xom0_input_16", "pm_xdr0_regulator_16", "pm_xom1_input_16", "pm_xdr1_regulator_16"]
     assert float(lines[1][1]) == margins[12]
 
 
@@ -196,4 +203,74 @@ def test_a_transient_operating_point_fails_the_code(monkeypatch, tmp_path):
     monkeypatch.setattr(stability, "deck", lambda *args: "")
     monkeypatch.setattr(stability.ngspice, "run", lambda *args, **kwargs: log)
     with pytest.raises(stability.StabilityError, match="code 255"):
-        stability.run_code(255, tmp_path, "header", "netlist", 1.62, 3.0)
+        stability.operating_point(255, tmp_path, "header", "netlist", 1.62, 3.0)
+    with pytest.raises(stability.StabilityError, match="code 255"):
+        stability.run_group(255, 0, {}, tmp_path, "header", "netlist", 1.62, 3.0)
+
+
+RAW = """Title: * op
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\ti(vdd)\tcurrent
+\t2\tv(xdut.xom0.gate)\tvoltage
+\t3\tv(xdut.xim.xu0.m1#dbody)\tvoltage
+Values:
+ 0\t1.800000000000000e+00
+\t-2.5e-03
+\t9.1e-01
+\t1.7e+00
+"""
+
+
+def test_operating_point_keeps_node_voltages_only(tmp_path):
+    (tmp_path / "op.raw").write_text(RAW)
+    assert stability.read_operating_point(tmp_path / "op.raw") == {"vdd": 1.8, "xdut.xom0.gate": 0.91}
+
+
+@pytest.mark.parametrize("text", ["", RAW.replace("\t9.1e-01\n", ""), RAW.replace("9.1e-01", "nan"),
+                                  RAW.replace("9.1e-01", "x"), RAW.replace("Values:", "Value")])
+def test_garbled_operating_point_fails(tmp_path, text):
+    (tmp_path / "op.raw").write_text(text)
+    with pytest.raises(stability.StabilityError):
+        stability.read_operating_point(tmp_path / "op.raw")
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(stability.StabilityError):
+        stability.read_operating_point(tmp_path / "none.raw")
+
+
+@pytest.mark.parametrize("groups", [1, 2, 3, 5])
+def test_groups_take_every_loop_once_in_order(monkeypatch, groups):
+    monkeypatch.setattr(stability, "GROUPS", groups)
+    taken = [label for group in range(groups) for label in stability.group_labels(group, groups)]
+    assert taken == [label for label, _, _ in stability.probes()]
+
+
+def test_group_deck_starts_from_the_nodeset_and_runs_its_loops(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((stability.ROOT / "spice" / f"bretrim_{block}.sp").read_text()
+                               for block in ("inmirror", "array", "switches", "dumpreg", "outmirror")))
+    labels = stability.group_labels(1, 2)
+    text = stability.deck(0, "header", netlist, 1.8, 3.6, labels, {"xdut.xom0.gate": 0.9})
+    assert ".nodeset v(xdut.xom0.gate)=0.9" in text
+    assert ".option klu" in text
+    assert "\nop\n" not in text
+    for label, _, _ in stability.probes():
+        assert (f"alter vi_{label} acmag=1" in text) == (label in labels)
+    saves = [line.split()[1:] for line in text.splitlines() if line.startswith(".save")]
+    assert saves == [[word for label, load, _ in stability.probes() if label in labels for word in (f"v({load})", f"i(vi_{label})")]]
+    first = stability.deck(0, "header", netlist, 1.8, 3.6)
+    assert "\nop\nwrite op_0.raw" in first and "acmag=1" not in first and ".nodeset" not in first
+    assert ".save" not in first
+
+
+def test_ten_points_a_decade_read_the_margin_closely():
+    coarse = [10 ** (3 + k / 10) for k in range(64)]
+    gain = [1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 3e5)) for f in coarse]
+    assert stability.SWEEP.startswith("ac dec 10 ")
+    assert stability.phase_margin(coarse, gain) == pytest.approx(analytic_margin(second=3e5), abs=0.1)

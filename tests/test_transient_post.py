@@ -7,20 +7,27 @@ from benches import transient_post as post
 TAU = 20e-9
 
 
-def two_rises(shape, first, second):
-    """Waves with rises at 300 ns and 1200 ns, each shape(time since its edge, parameter), then full scale."""
+def two_rises(shape, first, second, junction_shape=None):
+    """Waves with rises at 300 ns and 1200 ns, each shape(time since its edge, parameter), then full scale.
+    The junction carries the pin's current unless it has a shape of its own."""
     time = [n * 1e-9 for n in range(2201)]
-    led = []
-    for t in time:
-        if t < 300e-9 or 1000e-9 <= t < 1200e-9:
-            led.append(0.2e-3)
-        elif t < 1000e-9:
-            led.append(shape(t - 300e-9, first))
-        elif t < 1900e-9:
-            led.append(shape(t - 1200e-9, second))
-        else:
-            led.append(25.6e-3)
-    return [time, led, [1e-3] * len(time), [0.7] * len(time)]
+
+    def wave(shape):
+        value = []
+        for t in time:
+            if t < 300e-9 or 1000e-9 <= t < 1200e-9:
+                value.append(0.2e-3)
+            elif t < 1000e-9:
+                value.append(shape(t - 300e-9, first))
+            elif t < 1900e-9:
+                value.append(shape(t - 1200e-9, second))
+            else:
+                value.append(25.6e-3)
+        return value
+
+    led = wave(shape)
+    junction = led if junction_shape is None else wave(junction_shape)
+    return [time, led, [1e-3] * len(time), [0.7] * len(time), junction]
 
 
 def response(edge, start, stop, tau=TAU, until=1e-6, step=1e-9, delay=0.0):
@@ -67,7 +74,8 @@ def test_slowest_rise_in_either_order(taus):
 
 def test_full_scale_error_and_power():
     time = [n * 1e-9 for n in range(1001)]
-    waves = [time, [25.6e-3 * 1.02 * (t > 100e-9) for t in time], [1.5e-3] * 1001, [0.7] * 1001]
+    led = [25.6e-3 * 1.02 * (t > 100e-9) for t in time]
+    waves = [time, led, [1.5e-3] * 1001, [0.7] * 1001, led]
     found = post.figures(waves, [("rise", 100e-9, 500e-9), ("full", 600e-9, 1000e-9)], 1.8)
     assert found["fs_error_pct"] == pytest.approx(2.0)
     assert found["core_power_mw"] == pytest.approx(2.7)
@@ -157,6 +165,71 @@ def test_largest_overshoot_in_either_order(peaks):
     steps = [("rise", 300e-9, 700e-9), ("rise", 1200e-9, 1600e-9), ("full", 1900e-9, 2200e-9)]
     found = post.figures(waves, steps, 1.8)
     assert found["rise_overshoot_pct"] == pytest.approx(8 * math.exp(-0.5), rel=0.05)
+    assert found["pin_overshoot_pct"] == pytest.approx(8 * math.exp(-0.5), rel=0.05)
+
+
+def peaked(t, peak):
+    return 0.2e-3 + 6.4e-3 * (1 + peak * math.exp(-t / 10e-9) * (t > 5e-9))
+
+
+@pytest.mark.parametrize("peaks", [(0.05, 0.2), (0.2, 0.05)])
+def test_overshoot_row_reads_the_junction(peaks):
+    # the junction's peaks are the pin's in reverse order, and its second rise is flat
+    waves = two_rises(lambda t, rise: peaked(t, peaks[rise - 1]), 1, 2,
+                      junction_shape=lambda t, rise: peaked(t, peaks[2 - rise]) if rise == 1 else peaked(t, 0.0))
+    steps = [("rise", 300e-9, 700e-9), ("rise", 1200e-9, 1600e-9), ("full", 1900e-9, 2200e-9)]
+    found = post.figures(waves, steps, 1.8)
+    assert found["rise_overshoot_pct"] == pytest.approx(peaks[1] * 100 * math.exp(-0.5), rel=0.05)
+    assert found["pin_overshoot_pct"] == pytest.approx(max(peaks) * 100 * math.exp(-0.5), rel=0.05)
+
+
+def test_rise_without_overshoot_reads_zero():
+    waves = two_rises(lambda t, tau: 6.6e-3 - 6.4e-3 * math.exp(-t / tau), 10e-9, 20e-9)
+    steps = [("rise", 300e-9, 990e-9), ("rise", 1200e-9, 1790e-9), ("full", 1900e-9, 2200e-9)]
+    found = post.figures(waves, steps, 1.8)
+    assert found["rise_overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_unsettled_junction_leaves_the_overshoot_out():
+    # the junction still climbs at the window's end, so it has no settled level to judge a peak against
+    waves = two_rises(lambda t, tau: 6.6e-3 - 6.4e-3 * math.exp(-t / tau), 10e-9, 20e-9,
+                      junction_shape=lambda t, tau: 0.2e-3 + 6.4e-3 * t / 700e-9)
+    steps = [("rise", 300e-9, 990e-9), ("rise", 1200e-9, 1790e-9), ("full", 1900e-9, 2200e-9)]
+    found = post.figures(waves, steps, 1.8)
+    assert "rise_overshoot_pct" not in found
+    assert "pin_overshoot_pct" in found
+
+
+def write_run(folder, waves, steps_text):
+    lines = [" ".join(f"{row[0]:.9e} {value:.9e}" for value in row[1:]) for row in zip(*waves)]
+    (folder / "transient_wave.txt").write_text("\n".join(lines) + "\n")
+    (folder / "transient_steps.txt").write_text(steps_text)
+
+
+STEPS_TEXT = "supply 1.8\nrise 3e-7 7e-7\nrise 1.2e-6 1.6e-6\nfull 1.9e-6 2.2e-6\n"
+
+
+def test_main_prints_the_junction_overshoot(tmp_path, capsys):
+    write_run(tmp_path, two_rises(peaked, 0.1, 0.03), STEPS_TEXT)
+    assert post.main([str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["rise_overshoot_pct"]) == pytest.approx(10 * math.exp(-0.5), rel=0.05)
+
+
+def test_waves_without_the_junction_fail(tmp_path, capsys):
+    write_run(tmp_path, two_rises(peaked, 0.1, 0.03)[:4], STEPS_TEXT)
+    assert post.main([str(tmp_path)]) == 1
+    assert "overshoot" not in capsys.readouterr().out
+
+
+def test_garbled_junction_column_fails(tmp_path, capsys):
+    write_run(tmp_path, two_rises(peaked, 0.1, 0.03), STEPS_TEXT)
+    wave = tmp_path / "transient_wave.txt"
+    lines = wave.read_text().splitlines()
+    lines[500] = lines[500].rsplit(" ", 1)[0] + " nan"
+    wave.write_text("\n".join(lines) + "\n")
+    assert post.main([str(tmp_path)]) == 1
+    assert "overshoot" not in capsys.readouterr().out
 
 
 # DRIFT AT THE WINDOW'S END
@@ -186,7 +259,7 @@ def test_largest_drift_in_either_order(rates):
     first, second = creeping(rates[0]), creeping(rates[1])
     time = first[0] + [1001e-9 + t for t in second[0]]
     led = first[1] + second[1]
-    waves = [time, led, [1e-3] * len(time), [0.7] * len(time)]
+    waves = [time, led, [1e-3] * len(time), [0.7] * len(time), led]
     steps = [("rise", 200e-9, 600e-9), ("rise", 1201e-9, 1601e-9), ("full", 1700e-9, 2000e-9)]
     found = post.figures(waves, steps, 1.8)
     assert found["end_drift_max_pct"] == pytest.approx(0.06 / 1.00225, rel=0.01)

@@ -1,3 +1,5 @@
+import sys
+
 import pytest
 
 from tools import ngspice, trim
@@ -61,6 +63,13 @@ def test_deck_forces_code_1023_and_the_trim():
     assert "VT0 NT0 0 1.8" in text and "VT1 NT1 0 0" in text and "VT4 NT4 0 1.8" in text
     assert "VSEG15 NSEG15 0 1.8" in text and "VLSEL5_3 NLSEL5_3 0 1.8" in text and "VLSEL5_4 NLSEL5_4 0 0" in text
     assert "VPIN ILED 0 1.5" in text and ".temp 27" in text
+    assert "RMT0_6 NMT1 MTRIM0_6 1k" in text and "RMT3_0 NMT0 MTRIM3_0 1k" in text
+
+
+def test_corner_deck_sets_the_codes_found():
+    text = trim.deck(15, 1.62, "h.spice", "c.spice", temp=-20, vled=3.6, mtrims=(64, 64, 1, 127))
+    assert "RMT2_0 NMT1 MTRIM2_0 1k" in text and "RMT2_1 NMT0 MTRIM2_1 1k" in text and "RMT3_6 NMT1 MTRIM3_6 1k" in text
+    assert "VLED LEDSUP 0 3.6" in text and "VPIN PIN ILED 0" in text and ".temp -20" in text and "VDD VDD 0 1.62" in text
 
 
 def test_standalone_files_are_found_from_the_run_folder(tmp_path, monkeypatch):
@@ -71,3 +80,292 @@ def test_standalone_files_are_found_from_the_run_folder(tmp_path, monkeypatch):
     header, netlist = ngspice.standalone_files("run", "tt")
     assert header.is_absolute() and netlist.is_absolute()
     assert header.read_text().startswith(".lib /nokit/sky130A/")
+
+
+# MIRROR TRIM PROCEDURE
+
+def pin_model(offsets, unit=25e-6):
+    """Pin current of a macro whose TRIM scales every unit by 0.78 % a code about 16, and whose
+    mirror k gains offsets[k] (a share) at MTRIM 64 and 0.16 % a code of MTRIM."""
+    def read(trim_code, mtrims, code):
+        scale = 1 + STEP * (trim_code - 16)
+        current = 0.0
+        for k in range(4):
+            low = 256 * k
+            units = min(max(code - low, 0), 255 if k == 3 else 256)
+            gain = 1 + offsets[k] + 0.0016 * (mtrims[k] - 64)
+            current += (units + 7) * unit * scale * gain  # 7 units of pre-bias a mirror
+        return current
+    return read
+
+
+def test_procedure_takes_out_each_mirror_error():
+    offsets = [0.03, -0.02, 0.011, -0.0075]
+    read = pin_model(offsets)
+    trim_code, mtrims, steps = trim.procedure(read)
+    zero = read(trim_code, (64,) * 4, 0)
+    for k in range(4):
+        low, high, units = trim.mirror_span(k)
+        goal = units * (trim.TARGET - zero) / 1023
+
+        def miss(code):
+            codes = tuple(mtrims[:k] + [code] + mtrims[k + 1:])
+            return abs(read(trim_code, codes, high) - read(trim_code, codes, low) - goal)
+
+        assert miss(mtrims[k]) <= min(miss(mtrims[k] - 1), miss(mtrims[k] + 1))
+    assert mtrims[0] < mtrims[2] < mtrims[3] < mtrims[1]
+    assert mtrims[1] - mtrims[0] in range(30, 33)  # 5 % apart at 0.16 % a code
+    assert steps[0][:3] == (16, (64,) * 4, 1023)
+
+
+def test_procedure_reads_both_codes_of_a_mirror_at_every_trial():
+    _, _, steps = trim.procedure(pin_model([0.01, 0.0, 0.0, 0.0]))
+    mirror_one = [(mtrims[1], code) for _, mtrims, code, _ in steps if code in (256, 512) and mtrims[2:] == (64, 64)
+                  and mtrims[0] != 64]
+    trials = {mtrim for mtrim, _ in mirror_one}
+    for mtrim in trials:
+        assert {code for value, code in mirror_one if value == mtrim} == {256, 512}
+
+
+def test_procedure_mirror_three_spans_768_to_1023():
+    assert trim.mirror_span(3) == (768, 1023, 255)
+    assert trim.mirror_span(0) == (0, 256, 256)
+
+
+def test_procedure_ends_with_full_scale_near_target():
+    read = pin_model([0.02, -0.015, 0.005, 0.01])
+    trim_code, mtrims, _ = trim.procedure(read)
+    assert abs(read(trim_code, tuple(mtrims), 1023) / trim.TARGET - 1) < 0.004
+
+
+def test_procedure_mirror_search_reads_high_minus_low():
+    # mirror 2 sits 3 % high, so its code must fall below the middle and every
+    # difference that the search compares is high code minus low code
+    read = pin_model([0.0, 0.0, 0.03, 0.0])
+    _, mtrims, steps = trim.procedure(read)
+    assert mtrims[2] < min(mtrims[k] for k in (0, 1, 3)) - 15
+    _, mtrims, _ = trim.procedure(pin_model([0.0, 0.0, -0.03, 0.0]))
+    assert mtrims[2] > max(mtrims[k] for k in (0, 1, 3)) + 15
+    zero = next(index for index, step in enumerate(steps) if step[2] == 0)
+    pairs = [(steps[index], steps[index + 1]) for index in range(zero + 1, len(steps), 2)]
+    assert len(pairs) >= 4 * 7
+    assert all(high[2] > low[2] and high[3] > low[3] for high, low in pairs)
+
+
+# HELD SIMULATION
+
+def test_held_deck_has_two_copies_on_shared_trim_nets():
+    codes = {"HIGH": 1023, "LOW": 768}
+    text = trim.held_deck("h.spice", "c.spice", 1.8, 27, 0b10001, (64, 0, 127, 1), codes)
+    lines = text.splitlines()
+    assert lines[0].startswith("*") and lines[-1] == ".end"
+    assert ".temp 27" in lines and any(line.startswith(".option method=gear") for line in lines)
+    assert "VTRIM0 NTRIM0 0 1.8" in lines and "VTRIM1 NTRIM1 0 0" in lines and "RTRIM4 NTRIM4 TRIM4 1k" in lines
+    assert "VMTRIM0_6 NMTRIM0_6 0 1.8" in lines and "VMTRIM0_5 NMTRIM0_5 0 0" in lines
+    assert "VMTRIM1_0 NMTRIM1_0 0 0" in lines and "VMTRIM2_0 NMTRIM2_0 0 1.8" in lines and "VMTRIM3_0 NMTRIM3_0 0 1.8"
+    assert "VSEG15_HIGH NSEG15_HIGH 0 1.8" in lines and "VSEG13_LOW NSEG13_LOW 0 0" in lines and "VSEG12_LOW NSEG12_LOW 0 1.8" in lines
+    assert "VLSEL5_3_HIGH NLSEL5_3_HIGH 0 1.8" in lines and "VLSEL5_4_LOW NLSEL5_4_LOW 0 1.8" in lines
+    assert "VPIN_HIGH ILED_HIGH 0 1.5" in lines and "VPIN_LOW ILED_LOW 0 1.5" in lines
+    assert ".save i(vpin_high) i(vpin_low)" in lines
+    cores = [line.split() for line in lines if line.startswith("XCORE_")]
+    assert [core[0] for core in cores] == ["XCORE_HIGH", "XCORE_LOW"]
+    for core, copy in zip(cores, trim.COPIES):
+        assert core[-1] == "bretrim_core" and core[1:4] == ["VDD", "0", f"IREF_{copy}"] and core[-2] == f"ILED_{copy}"
+        assert core[4:9] == [f"TRIM{bit}" for bit in range(5)] and core[9] == "MTRIM0_0" and core[36] == "MTRIM3_6"
+        assert core[37] == f"SEG1_{copy}" and core[-3] == f"LSEL5_4_{copy}" and len(core) == 1 + 3 + 5 + 28 + 45 + 1 + 1
+
+
+def test_alterations_change_only_what_moved():
+    before = trim.levels(16, (64,) * 4, {"HIGH": 256, "LOW": 0}, 1.8)
+    after = trim.levels(16, (65, 64, 64, 64), {"HIGH": 256, "LOW": 0}, 1.8)
+    assert trim.alterations(before, after) == ["alter vmtrim0_0 dc = 1.8"]
+    after = trim.levels(17, (64,) * 4, {"HIGH": 512, "LOW": 0}, 1.8)
+    changed = trim.alterations(before, after)
+    assert "alter vtrim0 dc = 1.8" in changed and "alter vseg5_high dc = 1.8" in changed
+    assert not any(line.endswith("_low dc = 0") or "_low " in line for line in changed)
+
+
+@pytest.mark.parametrize("middle, end", [(6.4e-3, 6.4e-3), (6.4e-3, 6.4e-3 * (1 + 0.5e-4)), (6.4e-3 * (1 + 0.5e-4), 6.4e-3)])
+def test_settled_hold_gives_its_end(middle, end):
+    assert trim.hold_reading(middle, end) == end
+
+
+@pytest.mark.parametrize("middle, end", [(6.4e-3, 6.4e-3 * (1 + 2e-4)), (6.4e-3 * (1 + 2e-4), 6.4e-3), (3.2e-3, 6.4e-3)])
+def test_unsettled_hold_fails(middle, end):
+    with pytest.raises(trim.TrimError, match="moves"):
+        trim.hold_reading(middle, end)
+
+
+STOP = "current_high = 2.5612345678e-02\ncurrent_low = 1.7592420000e-04\nhold_time = 1.5250000000e-03\n"
+
+
+def test_parse_reading_reads_both_copies_and_the_time():
+    currents, reached = trim.parse_reading(STOP, 1.5e-3)
+    assert currents == {"HIGH": pytest.approx(25.612345678e-3), "LOW": pytest.approx(175.9242e-6)}
+    assert reached == pytest.approx(1.525e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    STOP.replace("current_low", "current_lo"),
+    STOP.replace("2.5612345678e-02", "2.56l2e-02"),
+    STOP.replace("1.7592420000e-04", "nan"),
+    STOP.replace("2.5612345678e-02", "-2.5612345678e-02"),
+    STOP + STOP,
+    STOP.replace("1.5250000000e-03", "1.4000000000e-03"),
+    "Error: no such vector i(vpin_low)\n" + STOP])
+def test_garbled_readings_fail(text):
+    with pytest.raises(trim.TrimError):
+        trim.parse_reading(text, 1.5e-3)
+
+
+def test_reading_commands_print_what_parse_reading_reads():
+    printed = " ".join(trim.reading_commands())
+    assert "current_high" in printed and "current_low" in printed and "hold_time" in printed
+    assert "-i(vpin_high)[length(time) - 1]" in printed
+
+
+# A stand-in for ngspice in pipe mode: it answers echo, stop, tran and resume, and
+# prints each copy's current, here 25.6 mA and 0.2 mA for every hold.
+FAKE_NGSPICE = r'''
+import sys
+time, stop = 0.0, 0.0
+heard = open("heard.txt", "w")
+for line in sys.stdin:
+    heard.write(line)
+    heard.flush()
+    words = line.split()
+    if not words:
+        continue
+    if words[0] == "echo":
+        print(" ".join(words[1:]), flush=True)
+    elif words[:3] == ["stop", "when", "time"]:
+        stop = float(words[4])
+    elif words[0] in ("tran", "resume"):
+        time = stop + 1e-6
+    elif words[0] == "print":
+        print(MODE.format(time=time), flush=True)
+'''
+
+
+def fake_held(tmp_path, mode):
+    script = tmp_path / "fake_ngspice.py"
+    script.write_text(f"MODE = {mode!r}\n" + FAKE_NGSPICE)
+    return trim.Held("h.spice", "c.spice", tmp_path, program=(sys.executable, str(script)))
+
+
+GOOD = "current_high = 2.56e-02\ncurrent_low = 2.0e-04\nhold_time = {time}"
+
+
+def test_held_reads_both_codes_of_a_trial_from_one_hold(tmp_path):
+    held = fake_held(tmp_path, GOOD)
+    try:
+        assert held.read(16, (64,) * 4, 1023) == pytest.approx(25.6e-3)
+        assert held.read(16, (64,) * 4, 768) == pytest.approx(0.2e-3)
+        assert len(held.holds) == 1
+        held.read(16, (64,) * 4, 0)
+        assert held.codes == {"HIGH": 1023, "LOW": 0} and len(held.holds) == 2
+        held.read(16, (60, 64, 64, 64), 256)
+        held.read(16, (60, 64, 64, 64), 0)
+        assert held.codes == {"HIGH": 256, "LOW": 0} and len(held.holds) == 3
+        held.read(16, (60, 64, 64, 64), 512)
+        assert held.codes == {"HIGH": 512, "LOW": 256} and len(held.holds) == 4
+    finally:
+        held.close()
+    heard = (tmp_path / "heard.txt").read_text().splitlines()
+    runs = [line.split()[0] for line in heard if line.startswith(("tran", "resume"))]
+    assert runs == ["tran"] + ["resume"] * 7  # two stops a hold, four holds
+    assert "alter vmtrim0_6 dc = 0" in heard and "alter vmtrim0_2 dc = 1.8" in heard and "alter vseg8_high dc = 1.8" in heard
+    deck = (tmp_path / "held.sp").read_text()
+    assert "VSEG15_HIGH NSEG15_HIGH 0 1.8" in deck and "VSEG12_LOW NSEG12_LOW 0 1.8" in deck
+
+
+@pytest.mark.parametrize("mode", [
+    "current_high = 2.56e-02\nhold_time = {time}",
+    "current_high = 2.56e-02\ncurrent_low = garbled\nhold_time = {time}",
+    "Error: timestep too small\ncurrent_high = 2.56e-02\ncurrent_low = 2.0e-04\nhold_time = {time}",
+    "current_high = 2.56e-02\ncurrent_low = 2.0e-04\nhold_time = 0"])
+def test_held_fails_on_a_garbled_log(tmp_path, mode):
+    held = fake_held(tmp_path, mode)
+    try:
+        with pytest.raises(trim.TrimError):
+            held.read(16, (64,) * 4, 1023)
+    finally:
+        held.close()
+
+
+def test_held_fails_when_ngspice_is_gone(tmp_path):
+    script = tmp_path / "gone.py"
+    script.write_text("import sys\nsys.exit(3)\n")
+    held = trim.Held("h.spice", "c.spice", tmp_path, program=(sys.executable, str(script)))
+    with pytest.raises(trim.TrimError):
+        held.read(16, (64,) * 4, 1023)
+    held.close()
+
+
+class ModelHeld(trim.Held):
+    """Held with its holds taken from a pin model in place of ngspice."""
+
+    def __init__(self, read):
+        super().__init__("h.spice", "c.spice", ".")
+        self.model = read
+
+    def hold(self, trim_code, mtrims, codes):
+        self.settings, self.codes = (trim_code, tuple(mtrims)), dict(codes)
+        self.readings = {copy: self.model(trim_code, tuple(mtrims), codes[copy]) for copy in trim.COPIES}
+        self.holds.append((trim_code, tuple(mtrims), dict(codes)))
+
+
+def test_held_keeps_the_testers_steps_and_codes():
+    read = pin_model([0.02, -0.015, 0.005, 0.01])
+    direct = trim.procedure(read)
+    held = ModelHeld(read)
+    assert trim.procedure(held.read) == direct
+    assert len(held.holds) <= 6 + 1 + 4 * 8
+    assert len(held.holds) <= len(direct[2]) // 2 + 4
+
+
+# PRINTED STEPS
+
+def test_step_lines_give_each_step_and_difference():
+    steps = [(16, (64,) * 4, 1023, 25.0e-3), (24, (64,) * 4, 1023, 26.0e-3), (24, (64,) * 4, 0, 0.2e-3),
+             (24, (0, 64, 64, 64), 256, 6.0e-3), (24, (0, 64, 64, 64), 0, 0.15e-3),
+             (24, (0, 64, 64, 64), 512, 6.3e-3), (24, (0, 64, 64, 64), 256, 6.0e-3)]
+    lines = trim.step_lines(steps)
+    assert "# step  1: TRIM 16, MTRIM  64  64  64  64, CODE 1023, read  25.0000 mA" in lines
+    assert lines[lines.index("# I(0)") + 1] == "# step  3: TRIM 24, MTRIM  64  64  64  64, CODE    0, read   0.2000 mA"
+    assert "# MTRIM0 search on I(256) - I(0) for 6.3562 mA" in lines  # 256 x (25.6 - 0.2) / 1023
+    assert lines[-4].endswith("CODE    0, read   0.1500 mA, I(256) - I(0) = 5.8500 mA")
+    assert "# MTRIM1 search on I(512) - I(256) for 6.3562 mA" in lines
+    assert lines[-1].endswith("I(512) - I(256) = 0.3000 mA")
+
+
+@pytest.mark.parametrize("steps", [[], [(16, (64,) * 4, 1023, 25e-3)], [(16, (64,) * 4, 0, 0.2e-3), (16, (64,) * 4, 256, 6e-3)]])
+def test_step_lines_fail_without_zero_or_pairs(steps):
+    with pytest.raises(trim.TrimError):
+        trim.step_lines(steps)
+
+
+def test_step_lines_fail_on_a_pair_of_two_mirrors():
+    steps = [(16, (64,) * 4, 1023, 25e-3), (16, (64,) * 4, 0, 0.2e-3), (16, (64,) * 4, 256, 6e-3), (16, (64,) * 4, 768, 19e-3)]
+    with pytest.raises(trim.TrimError):
+        trim.step_lines(steps)
+
+
+def test_bench_refuses_a_mismatch_sample(monkeypatch, tmp_path):
+    for name, value in {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_VLED": "3.6", "SIGNOFF_SEED": "7"}.items():
+        monkeypatch.setenv(name, value)
+    assert trim.main([]) == 1
+    assert not (tmp_path / "held.sp").exists()
+
+
+def test_held_fails_when_ngspice_goes_quiet(tmp_path, monkeypatch):
+    script = tmp_path / "quiet.py"
+    script.write_text("import sys, time\nsys.stdin.readline()\ntime.sleep(60)\n")
+    monkeypatch.setattr(trim, "COMMAND_SECONDS", 1)
+    held = trim.Held("h.spice", "c.spice", tmp_path, program=(sys.executable, str(script)))
+    with pytest.raises(trim.TrimError, match="stopped answering"):
+        held.read(16, (64,) * 4, 1023)
+    held.close()
+    assert held.process.returncode is not None

@@ -30,3 +30,23 @@ def units(code):
     found[f"IN{msb // 4}"] += lsb
     found["D3"] += 63 - lsb + 1
     return found
+
+
+# MIRROR TRIM
+MIRROR_TRIM_BITS = range(7)
+MIRROR_TRIM_MIDDLE = 64  # no offset between M1 and M2
+
+
+def mirror_trim_pins():
+    """MTRIM0_0 .. MTRIM3_6 in pin order."""
+    return [f"MTRIM{k}_{bit}" for k in range(4) for bit in MIRROR_TRIM_BITS]
+
+
+def mirror_trim_sources(vdd, codes=(MIRROR_TRIM_MIDDLE,) * 4):
+    """Static level sources, through 1 kohm, that set each mirror's trim code."""
+    if len(codes) != 4 or any(not 0 <= code < 1 << len(MIRROR_TRIM_BITS) or code != int(code) for code in codes):
+        raise ValueError(f"mirror trim codes {codes!r} are not four codes of 0 to 127")
+    lines = ["VMT0 NMT0 0 0", f"VMT1 NMT1 0 {vdd}"]
+    for k, code in enumerate(codes):
+        lines += [f"RMT{k}_{bit} NMT{code >> bit & 1} MTRIM{k}_{bit} 1k" for bit in MIRROR_TRIM_BITS]
+    return lines

@@ -31,7 +31,7 @@ LOOPS = [
 ]
 INSTANCES = {"bretrim_outmirror": [f"XOM{k}" for k in range(4)], "bretrim_dumpreg": [f"XDR{k}" for k in range(4)]}
 CODES = (0, 1023)
-SWEEP = "ac dec 20 1k 2g"
+SWEEP = "ac dec 10 1k 2g"  # 10 a decade reads a smooth loop's margin within 0.05 degrees
 
 
 class StabilityError(Exception):
@@ -113,7 +113,9 @@ def probes():
             for block, loop, *_ in LOOPS for instance in INSTANCES[block]]
 
 
-def deck(code, header, netlist, vdd, vled):
+def deck(code, header, netlist, vdd, vled, labels=None, nodeset=None):
+    """The probed core at one code. With labels, Tian's runs of those loops from the nodeset;
+    without, one operating point written to op_CODE.raw."""
     blocks = Path(netlist).read_text()
     core, extra = probed_core((ROOT / "spice" / "bretrim.sp").read_text())
     lines = [f"* bretrim loop gains at code {code}", f'.include "{header}"', f'.include "{netlist}"',
@@ -121,18 +123,66 @@ def deck(code, header, netlist, vdd, vled):
              f'.include "{ROOT}/tests/cases/led_model.sp"',
              f"VDD VDD 0 {vdd}", "IREF IREF 0 16u", "RREF IREF 0 20meg",
              f"VLED LEDSUP 0 {vled}", "RLED LEDSUP ANODE 0.2", "XLED ANODE ILED bretrim_led",
-             "VT0 NT0 0 0", f"VT4 NT4 0 {vdd}", *(f"RT{bit} NT{0 if bit < 4 else 4} TRIM{bit} 1k" for bit in range(5))]
+             "VT0 NT0 0 0", f"VT4 NT4 0 {vdd}", *(f"RT{bit} NT{0 if bit < 4 else 4} TRIM{bit} 1k" for bit in range(5)),
+             *mapping.mirror_trim_sources(vdd)]
     controls = mapping.controls(code)
     for name, level in controls.items():
         lines += [f"V{name} N{name} 0 {vdd if level else 0}", f"R{name} N{name} {name} 1k"]
     for label, load, driver in probes():
         lines += [f"VI_{label} {load} {driver} DC 0 AC 0", f"II_{label} 0 {load} DC 0 AC 0"]
-    pins = ["VDD", "0", "IREF", *(f"TRIM{bit}" for bit in range(5)), *controls, "ILED", *extra]
-    lines += [f"XDUT {' '.join(pins)} bretrim_core_probe", ".control", "set numdgt=10"]
-    for number, (label, load, _) in enumerate(probes()):
+    pins = ["VDD", "0", "IREF", *(f"TRIM{bit}" for bit in range(5)), *mapping.mirror_trim_pins(), *controls, "ILED", *extra]
+    lines.append(f"XDUT {' '.join(pins)} bretrim_core_probe")
+
+    # Each AC run solves its own operating point, which costs most of the run: KLU
+    # takes it from about 25 s to 7 s, and reads the same loop gain.
+    lines.append(".option klu")
+    lines += [f".nodeset v({node})={value:.9g}" for node, value in (nodeset or {}).items()]
+
+    # The AC runs keep the probes' vectors alone: every node of 24 sweeps took the run to 4 GB.
+    probed = [(label, load) for label, load, _ in probes() if labels is not None and label in labels]
+    if probed:
+        lines.append(".save " + " ".join(f"v({load}) i(vi_{label})" for label, load in probed))
+    lines += [".control", "set numdgt=10"]
+    if labels is None:
+        lines += ["set filetype=ascii", "op", f"write op_{code}.raw"]
+    for number, (label, load, _) in enumerate(probe for probe in probes() if labels is not None and probe[0] in labels):
         lines += tian_commands(f"vi_{label}", f"ii_{label}", load, f"ac{2 * number + 1}", f"loop_{code}_{label}.txt")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def read_operating_point(path):
+    """{node: volts} from an ASCII raw file of one operating point; currents and device-internal nodes are left out."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StabilityError(f"no operating point: {error}") from None
+    if "\nVariables:\n" not in text or "\nValues:\n" not in text:
+        raise StabilityError(f"{path} is not an ASCII raw file")
+    head, values = text.split("\nValues:\n", 1)
+    names = []
+    for line in head.split("\nVariables:\n", 1)[1].splitlines():
+        words = line.split()
+        if words:
+            if len(words) != 3 or words[0] != str(len(names)):
+                raise StabilityError(f"{path}: can't read the variable line {line.strip()!r}")
+            names.append((words[1], words[2]))
+    numbers = values.split()
+    if not names or len(numbers) != len(names) + 1 or numbers[0] != "0":
+        raise StabilityError(f"{path} holds {len(numbers)} values for {len(names)} variables, not one point")
+    voltages = {}
+    for (name, kind), word in zip(names, numbers[1:]):
+        try:
+            value = float(word)
+        except ValueError:
+            raise StabilityError(f"{path}: {name} = {word!r} is not a number") from None
+        if not math.isfinite(value):
+            raise StabilityError(f"{path}: {name} is {word}")
+        if kind == "voltage" and name.startswith("v(") and name.endswith(")") and "#" not in name:
+            voltages[name[2:-1]] = value
+    if not voltages:
+        raise StabilityError(f"{path} holds no node voltage")
+    return voltages
 
 
 def tian_commands(voltage, current, load, first, output):
@@ -213,16 +263,43 @@ def parse_codes(text):
 
 
 TRANSIENT_OP = "Transient op started"
+GROUPS = 3  # Tian runs a code, side by side
 
 
-def run_code(code, folder, header, netlist, vdd, vled):
-    """Margins of every loop at one code, keyed pm_LOOP_CODE without the prefix."""
-    log = ngspice.run(deck(code, header, netlist, vdd, vled), folder, f"stability_{code}", timeout=3600)
+def checked_run(text, folder, name):
+    log = ngspice.run(text, folder, name, timeout=3600)
     # A failed operating point becomes a transient one, which can leave the switch
     # latches metastable, and Tian's two runs may then not share one solution.
     if TRANSIENT_OP in log:
-        raise StabilityError(f"an operating point at code {code} fell back to a transient one, see {folder / f'stability_{code}.log'}")
-    return {f"{label}_{code}".lower(): phase_margin(*read_loop(folder / f"loop_{code}_{label}.txt")) for label, _, _ in probes()}
+        raise StabilityError(f"an operating point fell back to a transient one, see {folder / f'{name}.log'}")
+    return log
+
+
+def operating_point(code, folder, header, netlist, vdd, vled):
+    """Every node voltage of the probed core at one code, from one operating point."""
+    try:
+        checked_run(deck(code, header, netlist, vdd, vled), folder, f"op_{code}")
+    except StabilityError as error:
+        raise StabilityError(f"code {code}: {error}") from None
+    return read_operating_point(folder / f"op_{code}.raw")
+
+
+def group_labels(group, groups=GROUPS):
+    """The loop labels of one group; the groups split the probes evenly and in order."""
+    labels = [label for label, _, _ in probes()]
+    size = -(-len(labels) // groups)
+    return labels[group * size:(group + 1) * size]
+
+
+def run_group(code, group, nodeset, folder, header, netlist, vdd, vled, groups=GROUPS):
+    """Margins of one group of loops at one code, keyed LOOP_CODE. Every AC run starts its operating
+    point from the nodeset, so it converges at once instead of stepping gmin again."""
+    labels = group_labels(group, groups)
+    try:
+        checked_run(deck(code, header, netlist, vdd, vled, labels, nodeset), folder, f"stability_{code}_{group}")
+    except StabilityError as error:
+        raise StabilityError(f"code {code}: {error}") from None
+    return {f"{label}_{code}".lower(): phase_margin(*read_loop(folder / f"loop_{code}_{label}.txt")) for label in labels}
 
 
 def parse_jobs(text):
@@ -250,13 +327,19 @@ def main(argv=None):
         print(f"stability: sign-off sets {missing}; run it as a sign-off bench", file=sys.stderr)
         return 1
 
-    # Figures keep the order of --codes, whichever code finishes first.
+    # Figures keep the order of --codes, whichever run finishes first. The operating
+    # points run side by side, then every group of every code.
+    # A single job probes every loop of a code in one run, since each run holds about 2 GB.
     margins = {}
+    groups = GROUPS if jobs > 1 else 1
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = [pool.submit(run_code, code, folder, header, netlist, vdd, vled) for code in codes]
         try:
-            for run in runs:
-                margins.update(run.result())
+            points = [pool.submit(operating_point, code, folder, header, netlist, vdd, vled) for code in codes]
+            runs = [[pool.submit(run_group, code, group, point.result(), folder, header, netlist, vdd, vled, groups)
+                     for group in range(groups)] for code, point in zip(codes, points)]
+            for code_runs in runs:
+                for run in code_runs:
+                    margins.update(run.result())
         except (OSError, StabilityError, ngspice.SimulationError) as error:
             pool.shutdown(cancel_futures=True)
             print(f"stability: {error}", file=sys.stderr)

@@ -63,11 +63,12 @@ def deck(header, netlist, vdd, vled):
              f"VDD VDD 0 {vdd}", "IREF IREF 0 16u", "RREF IREF 0 20meg",
              f"VLED LEDSUP 0 {vled}", "RLED LEDSUP ANODE 0.2", "XLED ANODE ILED bretrim_led",
              "VT0 NT0 0 0", f"VT4 NT4 0 {vdd}", *(f"RT{bit} NT{0 if bit < 4 else 4} TRIM{bit} 1k" for bit in range(5)),
+             *mapping.mirror_trim_sources(vdd),
              f"VCLK NCLK 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)", "RCLK NCLK CLK 100",
              f"VRST NRST 0 PWL(0 0 130n 0 131n {vdd})", "RRST NRST RST_N 100"]
     for bit, wave in enumerate(code_waves(vdd)):
         lines += [f"VC{bit} NC{bit} 0 {wave}", f"RC{bit} NC{bit} CODE{bit} 100"]
-    lines += ["XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK RST_N " + " ".join(f"CODE{bit}" for bit in range(10)) + " ILED bretrim",
+    lines += ["XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 " + " ".join(mapping.mirror_trim_pins()) + " CLK RST_N " + " ".join(f"CODE{bit}" for bit in range(10)) + " ILED bretrim",
               ".save " + " ".join(PROBES.values()),
               ".control", f"tran 0.5n {stop:.4g} 0 2n", "wrdata wiring_wave.txt " + " ".join(PROBES.values()), ".endc", ".end"]
     return "\n".join(lines) + "\n"
