@@ -191,3 +191,78 @@ reading of the first circuit's waveforms added R15. No limit was eased.
      - Input loop at most 105 ns, and candidates ranked on the whole core's
        ff_hot transient.
      - row settle_rise at ff_hot
+
+Third round
+-----------
+
+Held on the plan's third revision (a trim of the four mirror ratios, a standby
+mode, the output mirror's devices drawn), after the whole specification was
+signed off. One reviewer who had no part in the plan read the specification,
+the locked limits, the plan, the circuit's SPICE, the recorded failures and the
+model's INL table, and worked the cases by hand from the kit's model and
+Liberty files. R18 was also checked by a block run of one output mirror with
+M1's gate offset by 4.4 mV. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R17
+     - ss_cold, 0 to 255: a width trim's finger gates sit behind a CMOS pass
+       gate that can't pass the 1.06 V gate line, so the fingers lag by
+       microseconds and the pin is about 8 % short.
+     - serious
+     - No switch sits in the gate line. The ratio trim is an offset between
+       M1's and M2's gates: a 2.45 kohm resistor from the gate line to M1's
+       gate, fed by a 7-bit current DAC whose lvt PMOS steering switches pass
+       its current into either end at 0.5 to 1.1 V.
+     - row fs_trimmed (the trim bench searches every MTRIM at 1.8 V and 27 C
+       of each corner's process); settle_rise at every corner with the trim
+       in place
+   * - R18
+     - tt, sample 7: a width trim and a model of one ratio and one intercept a
+       mirror leave 1.3 to 1.5 LSB of bow from M1's threshold offset, which
+       the model can't show.
+     - serious
+     - The offset trim cancels the threshold offset itself at every current.
+       The model takes each mirror's output at eight input currents and at
+       MTRIM 0, 64 and 127, interpolated, and the whole core is compared with
+       it at code 128 as well as 255 and 1023.
+     - row inl_model at every corner after the model's trim procedure;
+       model.agree_128_pct printed; rows model_agree_255 and model_agree_1023
+       over TRIM 16, 0, 31 and MTRIM 64, 0, 127
+   * - R19
+     - Any corner, standby: pulling VCP to VDD turns off the reference cascode
+       and VBP collapses, so the wake-up overshoots and misses 2 us.
+     - serious
+     - Open: the standby mode is not built yet. The reference cascode gets a
+       gate node of its own when it is.
+     - not yet covered
+   * - R20
+     - tt, EN low, CLK at 10 MHz: the retiming register's clock draws about
+       12 uA against a 1 uA standby target.
+     - serious
+     - Open: the standby mode is not built yet. The register's clock will be
+       gated by the kit's clock-gate cell.
+     - not yet covered
+   * - R21
+     - The standby bench, the mirror search and a second block set in the
+       model bench take the rows to about 9,600 CPU seconds against 1800 s on
+       eight cores.
+     - serious
+     - The stability bench takes one operating point a code and runs its
+       probes in three groups side by side from it, at 10 points a decade.
+       The trim bench runs the whole procedure as one transient held in turn.
+       The model bench takes both block sets in one run, and one set where
+       the corner is the trim point. Under sign-off the stability bench runs
+       one job, because six runs side by side at three corners outgrew 23 GiB.
+       Not met: the rows took 2674 s and the whole run 3934 s on a machine
+       that runs the benches 2 to 3.5 times longer than the developers' one.
+       The standby bench is not built yet.
+     - the run time of `.ci/run` in the README; bench run times in
+       doc/failures.md

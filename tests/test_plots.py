@@ -57,3 +57,29 @@ def test_slowest_rise_either_order():
     fast, slow = step(10e-9), step(30e-9)
     assert plots.slowest_rise({"tt": fast, "ff_hot": slow}) == "ff_hot"
     assert plots.slowest_rise({"tt": slow, "ff_hot": fast}) == "tt"
+
+
+def write_model_run(folder, name, offset):
+    run = folder / name / "model"
+    run.mkdir(parents=True)
+    for listing, scale in zip(plots.MODEL_SWEEPS, (1.0 + offset, 1.0)):
+        (run / listing).write_text("".join(f"{code} {code * 25e-6 * scale:.9e}\n" for code in range(1024)))
+
+
+def test_model_samples_pair_before_and_after(tmp_path):
+    write_model_run(tmp_path, "tt_sample_2", 0.02)
+    write_model_run(tmp_path, "tt_sample_1", 0.01)
+    write_model_run(tmp_path, "ss_cold_sample_1", 0.5)
+    samples = plots.model_samples(tmp_path)
+    assert len(samples) == 2
+    untrimmed, trimmed = samples[0]
+    assert untrimmed[1023] == pytest.approx(1023 * 25e-6 * 1.01) and trimmed[1023] == pytest.approx(1023 * 25e-6)
+
+
+def test_model_samples_need_both_listings(tmp_path):
+    write_model_run(tmp_path, "tt_sample_1", 0.01)
+    (tmp_path / "tt_sample_1" / "model" / "untrimmed.txt").unlink()
+    with pytest.raises(plots.PlotError):
+        plots.model_samples(tmp_path)
+    with pytest.raises(plots.PlotError):
+        plots.model_samples(tmp_path / "nothing")

@@ -14,7 +14,7 @@ from tools import model  # noqa: E402
 FULL_SCALE = 25.6e-3  # A
 TRIM_RANGE = 0.04  # the specification's full-scale band after trim
 CORNERS = ("tt", "ss_cold", "ff_hot")
-MODEL_SWEEP = "currents_trim16_vpin1.5.txt"  # tools/model.py's listing at the default trim and pin
+MODEL_SWEEPS = ("untrimmed.txt", "trimmed.txt")  # the model bench's listings before trim and at the codes that the procedure found
 
 
 class PlotError(Exception):
@@ -62,8 +62,16 @@ def read_model_sweep(path):
     """Pin current at every code from one model run's `code current` listing."""
     try:
         return model.parse_currents(Path(path).read_text(), str(path))
-    except model.ModelError as error:
+    except (OSError, model.ModelError) as error:
         raise PlotError(str(error)) from None
+
+
+def model_samples(folder):
+    """(untrimmed, trimmed) pin currents of every tt sample under a folder of model bench runs."""
+    runs = sorted(Path(folder).glob("tt_sample_*/model"))
+    if not runs:
+        raise PlotError(f"no model runs of tt samples under {folder}")
+    return [tuple(read_model_sweep(run / name) for name in MODEL_SWEEPS) for run in runs]
 
 
 def read_transient(folder):
@@ -100,9 +108,9 @@ def finish(fig, path, source):
     fig.savefig(path)
 
 
-def draw_settling(pyplot, runs, worst, path, source):
+def draw_settling(pyplot, runs, path, source):
     fig, panels = pyplot.subplots(1, 2, figsize=(7.5, 3.4), dpi=100)
-    for corner, style in (("tt", "-"), (worst, "--")):
+    for corner, style in zip(CORNERS, ("-", "--", ":")):
         waves, steps = runs[corner]
         time, led = waves[0], waves[1]
         for panel, kind in zip(panels, ("rise", "fall")):
@@ -147,14 +155,16 @@ def draw_trim(pyplot, codes, amps, path, source):
 
 
 def draw_linearity(pyplot, samples, path, source):
-    fig, (top, bottom) = pyplot.subplots(2, 1, figsize=(7.0, 4.6), dpi=80, sharex=True)
-    for currents in samples:
-        top.plot(range(1, 1024), model.dnl_lsb(currents), linewidth=0.4)
-        bottom.plot(range(1024), model.inl_lsb(currents), linewidth=0.6)
-    top.set_ylabel("DNL (LSB)")
-    bottom.set_ylabel("INL (LSB)")
-    bottom.set_xlabel("code")
-    for panel in (top, bottom):
+    fig, (before, after, steps) = pyplot.subplots(3, 1, figsize=(7.0, 6.0), dpi=80, sharex=True)
+    for untrimmed, trimmed in samples:
+        before.plot(range(1024), model.inl_lsb(untrimmed), linewidth=0.6)
+        after.plot(range(1024), model.inl_lsb(trimmed), linewidth=0.6)
+        steps.plot(range(1, 1024), model.dnl_lsb(trimmed), linewidth=0.4)
+    before.set_ylabel("INL before\nmirror trim (LSB)")
+    after.set_ylabel("INL after\nmirror trim (LSB)")
+    steps.set_ylabel("DNL after\nmirror trim (LSB)")
+    steps.set_xlabel("code")
+    for panel in (before, after, steps):
         panel.grid(True, linewidth=0.4, alpha=0.6)
     finish(fig, path, source)
 
@@ -162,7 +172,7 @@ def draw_linearity(pyplot, samples, path, source):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--benches", type=Path, required=True, help="signoff sim's spec folder with transient and compliance runs")
-    parser.add_argument("--trim", type=Path, required=True, help="sweep.txt of tools/trim.py --sweep")
+    parser.add_argument("--trim", type=Path, help="sweep.txt of tools/trim.py --sweep; without it trim.png is left as it is")
     parser.add_argument("--inl", type=Path, required=True, help="signoff sim's folder of model bench runs; the tt samples are drawn")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     args = parser.parse_args(argv)
@@ -170,11 +180,8 @@ def main(argv=None):
     try:
         runs = {corner: read_transient(args.benches / "transient" / corner) for corner in CORNERS}
         sweeps = {corner: read_compliance(args.benches / "compliance" / corner / "compliance_sweep.txt") for corner in CORNERS}
-        codes, amps = read_trim_sweep(args.trim)
-        models = sorted(args.inl.glob(f"tt_sample_*/model/{MODEL_SWEEP}"))
-        if not models:
-            raise PlotError(f"no model sweeps under {args.inl}")
-        samples = [read_model_sweep(path) for path in models]
+        sweep = read_trim_sweep(args.trim) if args.trim else None
+        samples = model_samples(args.inl)
         worst = slowest_rise(runs)
     except (OSError, PlotError, model.ModelError, transient_post.BadInput) as error:
         print(f"plots: {error}", file=sys.stderr)
@@ -183,11 +190,12 @@ def main(argv=None):
     from matplotlib import pyplot
     pyplot.rcParams.update({"font.size": 8})
     args.out.mkdir(parents=True, exist_ok=True)
-    draw_settling(pyplot, runs, worst, args.out / "settling.png", f"benches/transient.sp at tt and {worst}")
+    draw_settling(pyplot, runs, args.out / "settling.png", f"benches/transient.sp at the sign-off corners, slowest rise at {worst}")
     draw_compliance(pyplot, sweeps, args.out / "compliance.png", "benches/compliance.sp")
-    draw_trim(pyplot, codes, amps, args.out / "trim.png", "tools/trim.py --sweep at tt, 1.8 V, 27 C")
-    draw_linearity(pyplot, samples, args.out / "linearity.png", f"the model bench, {len(samples)} mismatch samples at tt")
-    print(f"plots: {args.out}, settling at tt and {worst}, {len(samples)} model sweeps")
+    if sweep:
+        draw_trim(pyplot, *sweep, args.out / "trim.png", "tools/trim.py --sweep at tt, 1.8 V, 27 C")
+    draw_linearity(pyplot, samples, args.out / "linearity.png", f"the model bench, {len(samples)} mismatch samples at tt, trimmed by the procedure")
+    print(f"plots: {args.out}, slowest rise at {worst}, {len(samples)} model sweeps" + ("" if sweep else ", trim.png not drawn"))
     return 0
 
 

@@ -6,7 +6,10 @@ sensor. It is a 10-bit segmented current-steering DAC with 25 uA steps and
 into 1024 PMOS cascode units of 1 uA. Fifteen segments of 64 units and a 6-bit
 binary sub-DAC are steered into four 1:25 output mirrors of nfet_g5v0d10v5
 devices, and the unused current is held in four regulated dump nodes. A 5-bit
-trim sets full scale once per part, at 1.8 V and 27 C.
+trim sets full scale once per part, at 1.8 V and 27 C, and a 7-bit trim of each
+output mirror (MTRIMk) sets an offset between M1's and M2's gates that cancels
+M1's threshold mismatch, so the mirror ratios match and the INL stays within
+1 LSB.
 
 The design rests on mirror handoff. Segment j always lands on mirror (j-1)/4,
 and the binary sub-DAC lands on mirror msb/4, the mirror that the next segment
@@ -18,7 +21,8 @@ same mirror, so the DAC is monotonic whatever the four mirror ratios are.
  TRIM[4:0] --'  + bias                                 |
                                                        v
  CODE[9:0] --> decoder + retiming --SEG, LSEL--> switch row --> IN0..IN3 --> output mirrors 0..3 --> ILED
- CLK, RST_N                                            '-> D0..D3 --> dump regulators 0..3 (sense IN0..IN3)
+ CLK, RST_N                                            '-> D0..D3 --> dump regulators 0..3     ^
+                                                                      MTRIM0[6:0]..MTRIM3[6:0] '
 ```
 
 ## Results
@@ -27,32 +31,33 @@ The datasheet (doc/datasheet.md) gives the pins, operating conditions, timing,
 the production trim steps and the main curves.
 
 The table comes from the sign-off run of `.ci/run` in a clean clone of commit
-b12d103 on 2026-12-23, which ended in SIGNOFF PASS for the macro and for the
-drawn array (1487 s on 8 cores). The unit array was simulated from its layout's
-extraction (capacitance only), and every other block from its SPICE schematic,
-at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C), with ten
-fixed-seed mismatch samples a corner for dnl and handoff_step and ten at tt for
-the model's INL. The commits after it add the datasheet and change documents,
-one picture's resolution, a comment in crossings/bretrim.toml and
-signoff/pending. One also drops the model runner's compile cache in
-tools/model.py, after which the model bench was run again at tt alone (same
-figures) and the tests passed; the whole CI was not run again.
+7327358 on 2026-12-24, which ended in SIGNOFF PASS for the macro and for the
+drawn array. The stretch row inl_model gates nothing and was missed at one tt
+sample, and signoff/pending lists it. The run took 3934 s on 8 cores with 23 GiB,
+while one other single-thread simulation ran on the machine for most of it (see
+"Bench run times" in doc/failures.md). The unit array was simulated from its
+layout's extraction (capacitance only), and every other block from its SPICE
+schematic, at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C),
+with ten fixed-seed mismatch samples a corner for dnl and handoff_step and ten
+at tt for the model's INL. The commits after it change a comment in
+spice/bretrim_outmirror.sp, one test's check, signoff/pending and documents
+only.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.248 LSB | ss_cold, sample 7 | met | extracted array |
-| handoff_step | at least 0.2 LSB | 0.784 LSB | ss_cold, sample 8 | met | extracted array |
-| fs_trimmed | -4 to 4 % | 0.466 % | ff_hot | met | extracted array |
-| compliance | at most 1 % | 0.106 % | ff_hot | met | extracted array |
-| settle_rise | at most 200 ns | 88.0 ns | ff_hot | met | extracted array |
-| settle_fall | at most 200 ns | 35.4 ns | ff_hot | met | extracted array |
-| core_power | at most 4.5 mW | 2.97 mW | tt | met | extracted array |
-| function_typical | -4 to 4 % | 1.82 % | tt | met | extracted array |
-| function_corners | -10 to 10 % | 3.10 % | ss_cold | met | extracted array |
-| stability | at least 45 deg | 55.4 deg | ff_hot, input loop at code 0 | met | extracted array |
-| model_agree_255 | at most 1 % | 0.324 % | ff_hot, TRIM 31 | met | model against extracted array |
-| model_agree_1023 | at most 1 % | 0.319 % | ff_hot, TRIM 31 | met | model against extracted array |
-| inl_model (stretch) | at most 1 LSB | 7.79 LSB | tt, sample 7 | missed, gates nothing | model |
+| dnl | at most 0.5 LSB | 0.238 LSB | ss_cold, sample 7 | met | extracted array |
+| handoff_step | at least 0.2 LSB | 0.774 LSB | ss_cold, sample 8 | met | extracted array |
+| fs_trimmed | -4 to 4 % | 0.345 % | ff_hot | met | extracted array |
+| compliance | at most 1 % | 0.105 % | ff_hot | met | extracted array |
+| settle_rise | at most 200 ns | 118.0 ns | ff_hot | met | extracted array |
+| settle_fall | at most 200 ns | 72.7 ns | ff_hot | met | extracted array |
+| core_power | at most 4.5 mW | 3.04 mW | tt | met | extracted array |
+| function_typical | -4 to 4 % | 2.26 % | tt | met | extracted array |
+| function_corners | -10 to 10 % | 3.65 % | ss_cold | met | extracted array |
+| stability | at least 45 deg | 50.8 deg | ff_hot, input loop of mirror 0 at code 0 | met | extracted array |
+| model_agree_255 | at most 1 % | 0.258 % | ss_cold, TRIM 31 | met | model against extracted array |
+| model_agree_1023 | at most 1 % | 0.261 % | ff_hot, TRIM 31 | met | model against extracted array |
+| inl_model (stretch) | at most 1 LSB | 1.05 LSB | tt, sample 10 | **missed**, gates nothing, pending | model, trimmed by the procedure |
 | logic_failures | at most 0 | 0 | Icarus | met | RTL |
 | logic_checked | at least 1024 | 4138 | Icarus | met | RTL |
 | logic_reset | at most 0 | 0 | Icarus | met | RTL |
@@ -61,33 +66,41 @@ figures) and the tests passed; the whole CI was not run again.
 | flow_violations | at most 0 | 0 | | met | routed decoder |
 | flow_derate | at least 5 % | 5 % | read from the timer | met | routed decoder |
 | function_wiring (own) | at most 0 misrouted | 0 | tt | met | extracted array |
-| settle_rise_one_clock (own) | at most 200 ns | 88.0 ns | ff_hot | met | extracted array |
-| settle_rise_two_clocks (own) | at most 200 ns | 82.2 ns | ff_hot | met | extracted array |
+| settle_rise_one_clock (own) | at most 200 ns | 115.4 ns | ff_hot | met | extracted array |
+| settle_rise_two_clocks (own) | at most 200 ns | 118.0 ns | ff_hot | met | extracted array |
+| rise_overshoot (own) | at most 10 % | 6.11 % | ss_cold | met | extracted array |
 | segment_error (own, array alone) | at most 0.25 LSB | 0.192 LSB | tt, sample 4 | met | extracted array |
 
 "Extracted array" means the array from its layout and the other blocks from
 their schematics. The drawn array is 106.2 um by 337.6 um (35,865 um2) and passes
 DRC and LVS (signoff/bretrim_array.toml, doc/bretrim_array.png). The routed
-decoder has 162 cells on 5,219 um2. The four planted faults (handoff off by one,
+decoder has 162 cells on 5,219 um2. The five planted faults (handoff off by one,
 LSEL columns of two mirrors swapped, boost amplifier inputs swapped, TRIM bus
-reversed at the core) and the array's drain-on-neighbour fault each fail their
-row.
+reversed at the core, and a sign slip in the MTRIM search) and the array's
+drain-on-neighbour fault each fail their row.
 
-The INL stretch goal is missed because the four output mirrors' ratios spread by
-1.3 to 1.7 % a mirror under mismatch (doc/failures.md, doc/inl.md). Three
-recorded attempts at larger mirror devices reached 1.56 LSB at best. The two
-that helped took the input loop's phase margin at tt to 35.8 and 18.2 degrees,
-so none was kept. It gates nothing and stands in
-signoff/pending.
+The INL stretch row is missed by a small margin. With each mirror's MTRIM found
+by the production procedure, the model's worst INL over the ten tt samples is
+0.26 to 1.05 LSB, against 1.1 to 12.4 LSB before the mirror trim. The sample
+over 1 LSB (sample 10) is bowed within mirror 1's own range by 1.04 LSB, which
+an offset trim can't take out. `make inl` at 680d30f, before the gate filter of
+M2 most likely changed the order in which the mismatch samples are drawn, read
+0.27 to 0.87 LSB over ten samples at every corner (doc/inl.md).
 
-Figures that no row locks, from the same run: the pin carries 169 to 187 uA at
+The rise overshoot is cut by a filter on M2's gates (4 kohm from the gate line,
+with 1.8 pF on the line itself). The worst rise from code 0 to 255 overshoots by
+4.9 % at tt, 6.1 % at ss_cold and 4.6 % at ff_hot on the LED junction's current,
+against 26 to 50 % without it, at the price of rises that settle 20 to 32 ns
+later (doc/failures.md, "Rise overshoot").
+
+Figures that no row locks, from the same run: the pin carries 165 to 186 uA at
 code 0 (the pre-bias, about 7 LSB), the least saturation margin in the PMOS stack
-is 0.086 V (ss_cold, sample 7), the output cascode's gate headroom is 0.69 V at
-ss_cold, its substrate current at 3.6 V is 6.4 to 6.7 uA a mirror, and the pin
-sits at 0.69 V at full scale at ss_cold. The worst rise overshoots by 10.2 % at
-tt, 29.7 % at ss_cold and 9.0 % at ff_hot, for a few nanoseconds
-(doc/failures.md). The crossings of the ranges are in doc/crossings.md.
-signoff/pending lists every open row.
+is 0.086 V (ss_cold), the output cascode's gate headroom is 0.686 V at ss_cold,
+its substrate current at 3.6 V is 6.4 to 6.7 uA a mirror, and the pin sits at
+0.687 V at full scale at ss_cold. The trim bench finds TRIM 15 and every MTRIM
+at 63 on the transistors without mismatch at all three processes. The
+crossings of the ranges are in doc/crossings.md, from runs before the mirror
+trim. signoff/pending lists every open row.
 
 ## Commands
 
@@ -102,15 +115,20 @@ the pending list (signoff/pending).
 | `.ci/run` | Main job: installs what is missing, builds the decoder netlist, the unit array's netlist and its layout, runs the tests, then `signoff run` whole on each configuration in signoff/ and prints signoff/pending |
 | `make test` | Tests: builds from source, runs the project's own unit tests (pytest) and the decoder's self-checking bench in Icarus |
 
+Sign-off keeps as many simulations going as the machine has cores, and each
+run of the whole core holds 2 to 3.3 GB. On 8 cores `.ci/run` needs about 22 GB
+of memory, and it took 66 minutes on the machine of the run above.
+
 Other targets, run outside CI:
 
 | Target | What it does |
 |---|---|
-| `make trim` | the production trim search (code 1023, pin at 1.5 V, binary search of TRIM) on the typical transistors |
+| `make trim` | the production trim procedure on the typical transistors at 1.8 V and 27 C, pin at 1.5 V: TRIM by binary search at code 1023, I(0), then each MTRIMk by binary search on I(256(k+1)) - I(256k), with every step printed |
 | `make flow` | the decoder through the stock OpenROAD flow on sky130hd, with its slack and violations |
 | `make layout`, `make layout-png` | the unit array's GDS in build/layout, and doc/bretrim_array.png from it |
 | `make crossings` | the benches at the crossings of the specification's ranges (doc/crossings.md) |
-| `make inl` | the model bench at ten mismatch samples of each sign-off corner, with the worst INL and DNL in doc/inl.md |
+| `make inl` | the model bench at ten mismatch samples of each sign-off corner, with the INL before and after trim in doc/inl.md |
+| `make noise` | one output mirror's current noise at full scale and the ratio trim's share of it, at the sign-off corners |
 | `make plots` | the datasheet's curves in doc/plots, from `make inl`, the transient and compliance benches and a sweep of TRIM (fetches matplotlib into build/) |
 | `make signoff` | the sign-off of the macro alone |
 

@@ -406,29 +406,527 @@ nominal stack run, where switches of twice the width lowered the switch source b
 80 mV at ss_hot, but they would double the drain capacitance on IN, which is
 inside the output mirror's input loop.
 
+## Rise overshoot
+
+The sign-off run of b12d103 read the worst rise from code 0 to 255 at 12.9 %
+(tt), 32.6 % (ss_cold) and 9.6 % (ff_hot) over its settled level, on -i(VLED).
+That current is the pin's, and it also charges the LED model's 50 pF, which
+makes no light. The transient bench now writes the LED junction's own current
+as well, and rise_overshoot judges that one (transient.rise_overshoot_pct, the
+worst of the four rises). The pin's figure is printed beside it
+(transient.pin_overshoot_pct). The two differ by under 1 % of the step in
+every run below, because the pin's voltage is nearly flat at the peak.
+
+We first measured the circuit as it stood after the mirror trim, with XRT
+(about 2.45 kohm) between M1's gate line (gate) and M2's (gate2) and the input
+amplifier driving gate. `signoff sim signoff/bretrim.toml transient --corner
+ss_cold` on the outmirror of 7a053b6 with the benches of e5a1532 read 14.7 %
+(junction) and 14.7 % (pin), rises of 102.8 to 114.5 ns, and falls that never
+settled (400 ns, see below). Mirror 0's nodes on the rise from rest:
+
+| Time after the edge (ns) | Junction (mA) | Pin (V) | IN (V) | gate (V) | gate2 (V) | Cascode gate (V) | M2 drain (V) |
+|---|---|---|---|---|---|---|---|
+| 0 | 0.17 | 1.084 | 0.455 | 0.7874 | 0.7874 | 0.682 | 0.444 |
+| 10 | 0.20 | 1.075 | 1.375 | 0.9521 | 0.8726 | 0.661 | 0.380 |
+| 22 | 2.46 | 0.931 | 0.885 | 1.0810 | 1.0007 | 0.631 | 0.258 |
+| 31 | 5.54 | 0.876 | 0.581 | 1.0434 | 1.0413 | 0.709 | 0.277 |
+| 40 | 6.87 | 0.859 | 0.543 | 1.0438 | 1.0528 | 0.821 | 0.351 |
+| 49 | 7.31 | 0.854 | 0.507 | 1.0443 | 1.0538 | 0.908 | 0.417 |
+| 64 | 7.00 | 0.858 | 0.471 | 1.0440 | 1.0475 | 0.957 | 0.463 |
+| 350 | 6.57 | 0.863 | 0.447 | 1.0436 | 1.0435 | 0.925 | 0.444 |
+
+The input loop has settled gate by 31 ns. The peak comes 20 ns later, when
+gate2 sits 10 mV above gate and above its own final level, with no current
+asked of XRT by the trim. The cascode gate has to rise by 0.25 V with the
+current, and the boost amplifier slews it over about 50 ns, so M2's drain dips
+from 0.444 to 0.246 V and then recovers at about 8 mV/ns. The recovery drives
+about 4 uA through the gate-drain capacitance of the 25 M2 units into gate2,
+which only XRT holds, and 10 mV on gate2 is 11 to 12 % of M2's current at
+ss_cold. XCFW, the lvt follower from gate that was meant to lift the cascode
+gate, carried under 0.1 uA in that run, because its threshold with body effect
+is above the 0.4 V between gate and the cascode gate. The slew-assist diode XSA
+carried under 1 uA too, because IN stops about 0.16 V below VDD at ss_cold.
+
+A second cause shows whenever the amplifier drives M2's gates directly, as it
+did before the trim, and most likely made most of the 32.6 % then (attempt 1
+below brings it back). IN runs up by about 1 V while the amplifier slews the
+gate line, and once M1's current passes the input current, IN needs about 10 ns
+to come back through CC while the amplifier keeps pushing the line up. With
+M2 behind XRT, the overshoot of M1's light line (37 mV for a few ns at 22 ns in
+the table) reaches M2 filtered.
+
+Block runs of one mirror (an ideal 255 uA step into IN with the VDD headroom of
+the array, the input mirror and a dump regulator; not kept) matched the core
+within 2 % of the step on the first cause, and missed the second.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 0 | none (7a053b6) | block runs at ss_cold, tt, ff_hot: 9.7, 9.8, 7.3 % |
+| 1 | amplifier output on gate2, M1 behind XRT | block runs under 1 %, but the core at ss_cold (e5a1532 with this change, transient bench) read 37.9 % with rises of 47 to 72 ns: the second cause, since the amplifier now slews M2's gates |
+| 2 | 1.5 to 5 pF across XRT | block runs: 4.1, 5.7, 5.1 % (1.5 pF) to 0.2, 0.1, 1.2 % (5 pF); not run on the core, because it also puts M2's gates on the amplifier's output, as in attempt 1 |
+| 3 | boost amplifier at twice its currents, XRL halved | block runs: 5.6, 8.0, 8.1 %, worse at ff_hot; the boost loop already has the least margin at tt (58.0 deg at code 1023) |
+| 4 | XCFW from IN instead of gate, lvt W 20 | block runs: 7.1, 3.6, 1.7 %; W 40 gave 7.1, 3.4, 1.6 %; kept at W 20 |
+
+Fix (attempt 4): XCFW takes its gate from IN, which runs up by about 1 V for
+20 to 30 ns on every rise, and lifts the cascode gate while the input loop
+slews. At rest IN sits at VRI, below the cascode gate, so XCFW is off at both
+codes that the stability bench probes and adds no load to either loop. In the
+ss_cold run of a397d05 (`signoff sim signoff/bretrim.toml transient --corner
+ss_cold`) XCFW carries 10 to 24 uA on a rise, M2's drain dips to 0.272 V in
+place of 0.244 V (0.277 in place of 0.214 V one clock after a fall), and gate2
+peaks 8.7 mV over its final level in place of 10.7 mV. It is a partial cure:
+the boost amplifier still slews most of the cascode gate's swing, and ss_cold
+keeps under half a point of margin.
+
+Runs of a397d05, `signoff sim signoff/bretrim.toml transient --corner C`, with
+the array extracted and the other blocks from their schematics:
+
+| Corner | rise_overshoot, junction (%) | Pin (%) | Rises (ns) | Falls (ns) | Core power (mW) |
+|---|---|---|---|---|---|
+| tt | 4.44 | 4.44 | 79.0 to 84.4 | 400 | 3.04 |
+| ss_cold | 9.55 | 9.55 | 99.4 to 109.0 | 400 | 2.83 |
+| ff_hot | 3.17 | 3.16 | 63.7 to 92.9 | 41.6 to 41.8 | 3.26 |
+
+The same bench on the outmirror of 7a053b6 read 14.76 % with rises of 112.2 to
+121.7 ns at tt (3.04 mW), 14.75 % with 102.8 to 114.5 ns at ss_cold, and
+11.72 % with 89.4 to 121.8 ns at ff_hot, where the falls read 41.5 to 41.7 ns.
+XCFW carries no current at rest. On a397d05 the compliance bench at ss_cold
+reads 0.105 % and a cascode gate headroom of 0.687 V (0.69 V in the sign-off
+run of b12d103), and the stability bench at ff_hot reads 58.8 deg at least
+(input loop at code 0). Stability at tt and ss_cold was not rerun after the fix.
+
+The falls at tt and ss_cold read 400 ns in the runs of 7a053b6 as well as of
+a397d05 (35.4 ns at the worst corner in the sign-off run of b12d103), although
+the pin stays inside the band from about 20 ns on. After a fall IN undershoots
+VRI by 0.17 to 0.23 V and only the 2 uA pre-bias brings it back, so mirror 0
+carries almost none of its 44 uA of pre-bias current (0.7 % of the step) until
+about 200 ns after the edge. Its recovery then falls in the last three 50 ns
+blocks of the window, which grow by more than a tenth of the band, and the
+bench finds no settled level. In attempt 1 the same recovery starts after the
+window ends, and the falls read 20 ns. This is not mended here.
+
+### On the merged circuit
+
+The runs above used XRT on M2's side. XRT then moved to M1's side for the input
+loop's margin (see "Trim resistor on M2's side of the gate line"), which puts
+M2's gates on the amplifier's output as attempt 1 did, and the second cause came
+back. The whole core with XRT on M1's side and XCFW from IN (the transient
+bench, `signoff sim signoff/bretrim.toml transient --corner C` at the merge of
+a397d05, commit c921661) reads:
+
+| Corner | rise_overshoot (%) | Rises (ns) | Falls (ns) |
+|---|---|---|---|
+| tt | 45.9 | 87.6 | 26.0 |
+| ss_cold | 50.3 | 86.8 | 20.9 |
+| ff_hot | 26.5 | 86.2 | 35.6 |
+
+In the ss_cold run IN runs up to 1.45 V over the 20 ns that the amplifier takes
+to lift the gate line, and the gate line then peaks 55 mV over its final
+1.043 V while M1 takes the charge on IN back, so M1 and M2 carry 1.77 times
+their final current for about 5 ns. Two more attempts on the whole core:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 5 | XCFW back on the gate line (lvt W 10), XRT on M1's side | 16.8 % at tt and 37.5 % at ss_cold; at ff_hot the rise creeps by 11 uA over its last 250 ns and settle_rise reads 400 ns |
+| 6 | attempt 5 with a second 2.45 kohm resistor between the gate line and M2's gates, carrying no trim current | 15.7 % at ss_cold, but the falls read 400 ns as above and the input loop 48.8 degrees at ss_cold |
+
+We kept XRT on M1's side with XCFW from IN, the only one of these circuits that
+meets every row of the specification at the three corners. rise_overshoot was
+then not met and stood in signoff/pending until attempt 7. The lever left was
+IN's excursion on a rise, which the slew-assist diode XSA does not catch at
+ss_cold (it carries under 1 uA there), and a filter on M2's gates that neither
+costs the input loop its margin nor leaves mirror 0's pre-bias to recover after
+a fall.
+
+### Attempt 7: a filter on M2's gates
+
+We read the cause again from mirror 0's nodes in the ss_cold run of d4f10a3
+(`signoff sim signoff/bretrim.toml transient --corner ss_cold`, 50.3 %). The gate
+line slews at about 10 mV/ns and passes its final 1.044 V about 24 ns after the
+edge, while IN still sits near 1.3 V. CC drags the amplifier's folding node up
+with IN to about 1.0 V, where the output cascode of the amplifier is cut off, so
+the amplifier keeps slewing until IN and the folding node are both back down.
+The gate line goes on for about 8 ns and peaks 42 to 56 mV over its final level,
+and M2 follows it at once. Any device that empties IN into the gate line on a
+rise has to block the 0.35 to 0.6 V by which the gate line sits above IN at
+rest, so it can only conduct once IN is a threshold above the gate line, and IN
+is then still far from VRI when M1 catches up.
+
+The circuits were ranked on a shorter deck of the core alone, not kept: the
+same blocks and extracted array, the switch controls driven by sources in place
+of the decoder, a rise from rest, a fall and a rise one clock after it, with the
+settling and overshoot functions of benches/transient_post.py. On d4f10a3 it
+reads 46.3 and 49.6 % at ss_cold against 50.3 % in the transient bench. The
+resistances are the ss_cold values. The loop margins were taken at ss_cold and
+code 1023 from the decks of tools/stability.py, where d4f10a3 reads 54.3
+degrees.
+
+| Change | rise_overshoot (%) | Slowest rise (ns) | Fall (ns) | Input loop at code 1023 (deg) |
+|---|---|---|---|---|
+| none (d4f10a3) | 49.6 | 84.8 | not run | 54.3 |
+| lvt PMOS clamp from IN to VSS, gate on VRI, W 10 | 33.8 | 73.6 | not run | not run |
+| 1.6 kohm between the gate line and M2's gates | 11.1 | 99.1 | 400 | not run |
+| 2.7 kohm | 10.2 | 108.3 | 400 | not run |
+| 5.3 kohm | 6.3 | 99.1 | 400 | 30.0 |
+| 2.7 kohm, 2 pF on the gate line | 8.1 | 121.8 | 39.8 | 58.5 |
+| 3.2 kohm, 2 pF | 7.4 | 124.3 | 41.5 | not run |
+| 3.7 kohm, 2 pF | 6.8 | 123.9 | 43.0 | not run |
+| 4.3 kohm, 2 pF | 6.1 | 105.0 | 44.6 | 52.2 |
+| 4.3 kohm, 2 pF, XCFW removed | 8.2 | 129.2 | 44.4 | not run |
+
+- The clamp caught little of IN (1.42 V at the peak) and kicked VRI by 15 mV,
+  which all four mirrors share.
+- A filter alone hides M2's gates from the amplifier near the loop's crossover,
+  which is attempt 6's loss of margin. The lighter gate line also falls faster,
+  so IN undershoots only to 0.27 to 0.30 V in place of 0.19 V. Mirror 0's
+  pre-bias then recovers inside the last 150 ns of the fall window, and the
+  bench finds no settled level, as in attempt 6.
+- A MIM capacitor on the gate line, about as large as M2's gates, gives the
+  amplifier its old load at the crossover and the gate line its old fall. It
+  adds about two thirds to the charge that the amplifier slews on a rise, which
+  lowers the gate line's overshoot too (38 in place of 56 mV).
+- Below about 4 kohm the rise one clock after a fall dips 67 to 99 uA under its
+  settled level near 120 ns, out of the 1 % band. A larger resistor slows the
+  ff_hot rise instead. M2's drain dips while the cascode gate catches up, and
+  its recovery couples through M2's gate-drain capacitance into gate2, which
+  holds a 4 % bump there (103, 109 and 115 ns at the ff_hot values of 2.7, 3.1
+  and 3.6 kohm).
+- XCFW still pays off with the filter, although the boost amplifier partly
+  undoes its early lift before M2's delayed current arrives. Halving it or
+  feeding it from a 20 uA source moved the ff_hot rise by 1 to 2 ns.
+
+Fix: XRF (res_high_po_0p35, L 3 um, about 4 kohm) between the gate line and
+M2's 25 gates (gate2), and XCG (MIM 30 x 30 um, about 1.8 pF) from the gate line
+to VSS. Neither carries DC current, so the operating point, the ratio, the
+headroom and the power stay as they were. Runs of commit 1c9ed01, with the
+array extracted and the other blocks from their schematics:
+
+| Corner | rise_overshoot (%) | Pin (%) | Rises (ns) | Falls (ns) | Core power (mW) | fs_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 4.86 | 4.84 | 104.1 to 111.7 | 52.2 to 52.7 | 3.04 | 2.26 |
+| ss_cold | 6.11 | 6.09 | 79.5 to 107.8 | 45.1 to 45.3 | 2.84 | 3.65 |
+| ff_hot | 4.59 | 4.56 | 112.8 to 118.0 | 71.6 to 72.7 | 3.26 | 2.01 |
+
+The transient rows come from `signoff sim signoff/bretrim.toml transient --corner
+C -j 1`. The stability rows come from `python3 tools/stability.py --jobs 1` with
+the variables that sign-off sets for a command bench, and with the header and
+netlist of the transient run at the same corner:
+
+| Corner | Least margin (deg) | Input loop, code 0 / 1023 (deg) | Boost loop, code 0 / 1023 (deg) | Dump regulator, code 0 / 1023 (deg) |
+|---|---|---|---|---|
+| ss_cold | 52.24 | 62.37 / 52.24 | 62.82 / 61.27 | 59.12 / 63.24 |
+| ff_hot | 50.80 | 50.80 / 69.80 | 65.80 / 59.32 | 67.33 / 60.82 |
+
+- The rises now take 20 to 32 ns longer than on d4f10a3, because M2 follows the
+  gate line with a lag of about 10 ns and XCG slows the slew. The slowest rise
+  is 118.0 ns, at ff_hot two clocks after a fall.
+- fs_error_pct reads 0.36 % higher at ss_cold than on d4f10a3 (3.65 against
+  3.29 %), because the step to full scale, which all four filters slow, still
+  moves at the end of its window at the 0.69 V pin. The end of that window was
+  not settled on d4f10a3 either.
+- The input loop loses 2 degrees at ss_cold and code 1023 against d4f10a3. Its
+  least margin is now 50.8 degrees at ff_hot and code 0. That corner was not run
+  on d4f10a3.
+- Compliance, dnl, trim, the model and tt stability were not rerun in these
+  runs. The sign-off run of 7327358 ran every row on this circuit, and read the
+  same transient and stability figures, 55.71 degrees at tt, and every other
+  row met except the INL stretch goal (see "INL stretch goal after the gate
+  filter").
+
+## INL stretch goal after the gate filter
+
+The sign-off run of 7327358 read the model's trimmed INL at 0.26 to 1.05 LSB
+over the ten tt samples, so inl_model is missed at sample 10. The run of
+0ecfe54, one commit before the gate filter, read 0.33 to 0.87 LSB, and `make
+inl` at 680d30f read 0.27 to 0.87 LSB over ten samples at every corner. XRF and
+XCG carry no DC current. They stand ahead of M2's units in the netlist, and the
+kit gives resistors and MIM capacitors mismatch of their own, so they most likely
+shift the draws of every device after them: the dnl bench, a DC run that the filter
+cannot change, moved from 0.231 to 0.238 LSB at the same sample. Sample 10 is
+then another circuit than before, not the same circuit made worse. We did not
+check this by moving the two devices.
+
+In sample 10 the procedure finds TRIM 13 and MTRIM 57, 67, 79 and 57. What is
+left after the trim is the bow within each mirror's range: 0.58, 1.04, 0.89 and
+0.55 LSB, where the other nine samples leave at most 0.60 LSB. A perfect chord
+trim would leave 1.08 LSB in the same sample, so the bow, not the trim's step,
+sets it. An offset between M1's and M2's gates cancels a threshold offset at
+every current, but not a mismatch of their current factors, whose share of the
+ratio error grows with the current while the threshold's shrinks.
+
+The stretch row stands in signoff/pending as inl-stretch with 1.05 LSB. No
+attempt at it is recorded yet. The levers are a larger M1, whose current
+factor then matches M2's better at the cost of the input loop's margin (see
+"Output mirror ratio matching"), and a second trim point per mirror.
+
 ## Bench run times
 
 Span of each run's files in the sign-off run of `.ci/run` on a clean clone of
-commit b12d103 (2026-12-23, 8 cores, up to eight simulations at once, one
-thread each), with the array extracted. For dnl and the model the time is the
-slowest of the samples.
+commit 7327358 (2026-12-24, 8 cores, 23 GiB, sign-off's eight simulations at
+once, one thread each, and one other single-thread simulation on the machine
+for most of the rows), with the array extracted. For dnl and the model the time
+is the slowest of the samples.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dnl (10 samples a corner) | 64 s | 61 s | 56 s |
-| compliance | 43 s | 65 s | 41 s |
-| transient | 338 s | 350 s | 346 s |
-| stability | 404 s | 699 s | 369 s |
-| trim | 63 s | 87 s | 71 s |
-| model, without mismatch | 26 s | 50 s | 28 s |
-| model (10 samples at tt) | 15 s | not run | not run |
-| wiring | 441 s | not run | not run |
-| flow (no corner) | 64 s | | |
+| dnl (10 samples a corner) | 224 s | 197 s | 204 s |
+| compliance | 142 s | 205 s | 127 s |
+| transient | 1065 s | 1118 s | 1030 s |
+| stability (one job) | 586 s | 640 s | 575 s |
+| trim (whole procedure, held) | 498 s | 600 s | 586 s |
+| model, without mismatch | 232 s | 304 s | 243 s |
+| model (10 samples at tt) | 106 s | not run | not run |
+| wiring | 898 s | not run | not run |
+| flow (no corner) | 136 s | | |
 
-The rows took 965 s and the four planted faults 493 s; the array's own
-configuration took under a minute. The whole of `.ci/run` took 1487 s, against
-1749 s for the run of fe7d488 before the model and the flow were added, and
-2508 to 2801 s for the first circuit, where dnl alone took 351 to 483 s a
-sample. The model bench takes about 40 CPU s a run without mismatch and 15 s a
-sample, where it skips the whole core (its blocks and the core draw their
-mismatch apart). Stability at ss_cold is still the longest single run.
+The rows took 2674 s and the five planted faults 1111 s, and the whole of
+`.ci/run` 3934 s, against 4049 s for the run of 0ecfe54 and 1487 s for b12d103
+on the developers' machine. The budget of 1800 s is missed. Most of the gap is
+the machine: the dnl samples, whose circuit gained only the MTRIM DACs and the
+gate filter, took 150 to 224 s here in the two runs against 56 to 64 s there, and
+wiring 898 to 1078 s against 441 s, about the 2.3 to 2.6 times that the plan
+gives for another 8-core machine, or more. Scaled by that factor the run would
+take about 1510 to 1710 s there, which we could not measure. The transient is the
+one bench that grew beyond the machine's factor (1030 to 1164 s in the two runs
+against 338 to 350 s), and with the wiring bench, which sign-off starts last,
+it sets the critical path of the rows. A sample of the model bench takes 73 to
+99 CPU s at tt, over its budget of 60 s, and the trim bench 498 to 600 s, over
+its 300 s.
+
+## Trim resistor on M2's side of the gate line
+
+The first cut of the ratio trim put XRT between the gate line and M2's 25 gates,
+so that the trim current moved M2's gates and left M1 on the amplifier's output.
+The stability bench at ss_cold (`signoff sim ... stability --corner ss_cold` at
+commit 206caa9) read 48.45 degrees for the input loop at code 1023, against 55.3 degrees or
+more at codes 0 and 1023 over the three corners before the trim. XRT split M2's 2.5 pF of gate from the line, so the
+amplifier's output saw less capacitance above about 26 MHz and the crossover
+moved up into the second pole.
+
+Fix: XRT sits between the gate line and M1's gate, which is small, so its pole is
+near 500 MHz. The same bench at commit 742a994 reads 54.9 degrees at code 1023
+and 68.6 degrees at code 0. The trim keeps its sign (a higher code raises M2's
+gate against M1's) and its range, -9.7 to +10.0 mV in a block run at tt.
+
+## Noise of the trim's sinks
+
+The trim's fixed sinks first used nfet_01v8 W 2 L 4 from a diode of the same
+size. The mirror noise bench (`make noise`, benches/mirror_noise.sp, one mirror
+at 256 uA at tt, commit 206caa9 before the change) gave the trim 7.7 % of the
+pin's noise power at 1 kHz and 9.5 % over 10 Hz to 100 kHz. Almost all of it
+was the diode's 1/f noise, which XSK3 and XSK4 copy onto one end of XRT.
+
+Fix: the diode and the four sinks are W 4 L 8, four times the area at the same
+W/L. With XRT still on M2's side the share fell to 2.3 % at 1 kHz and 4.1 % over
+the band. After XRT moved to M1's side (commit 742a994) the bench gives the trim
+0.35 % at 1 kHz and 1.1 % over the band at tt, 0.80 % and 1.8 % at ss_cold, and
+0.16 % and 0.81 % at ff_hot. M1 gives about 88 % of the pin's noise power at
+1 kHz (16.0 of 17.0 nA/rtHz at tt).
+
+## Stability bench cost
+
+The stability bench took 699 s at ss_cold in the sign-off run of b12d103, the
+longest single run. It probed 24 loops one after another, and each of its 48 AC
+runs solved a fresh operating point of the whole core, which at ss_cold fell
+back to gmin stepping.
+
+- One operating point a code, written out and given back to every AC run as a
+  nodeset, stopped the gmin stepping but not the cost: a run of the same deck
+  with the sign-off's ngspice settings (ff_hot, code 1023) still spent about
+  25 s on each operating point and 23 s on an AC sweep with it. The operating
+  point, not the sweep, was the cost, and 10 points a decade in place of 20 left
+  the time as it was.
+- KLU took that operating point to 6.5 s and the AC run to 8 s, and read the same
+  phase margin (65.294 degrees at ff_hot, code 1023, mirror 0's input loop).
+
+The bench now solves one operating point a code and runs the twelve loops in
+three groups side by side from it, six ngspice runs in all, with KLU. At ss_cold
+(`signoff sim ... stability --corner ss_cold`, commit cb24ea3, with the machine
+loaded by about ten other simulations) it took 291 s and 8.6 CPU minutes,
+against 433 s and 26.5 CPU minutes for the same grouping without KLU.
+
+Six runs side by side at each of three corners outgrew the machine's memory in
+a sign-off run (see "Sign-off run out of memory"). Under sign-off the bench now
+runs one job, which probes all twelve loops of a code in one run, and `--jobs`
+above 1 brings the three groups back for runs of their own. In the sign-off
+run of 0ecfe54 it took 566 to 589 s a corner, with the machine fully loaded.
+
+## Sign-off run out of memory
+
+The first `.ci/run` on a clean clone of d4f10a3 (8 cores, 23 GiB, no swap)
+lost transient, stability and trim at every corner to the kernel's OOM killer,
+and the run was stopped. The three stability runs each started six AC runs
+beside the eight simulations that sign-off itself keeps going, and every run
+of the whole core holds about 2 GB before it stores a vector. An operating
+point of the core alone peaked at 2.07 GB.
+
+- The stability bench under sign-off now runs one job, and with one job it
+  probes every loop of a code in one run. Its AC runs keep only the probes'
+  vectors. With every node kept, one run of all twelve loops grew to 4.0 GB.
+- The trim bench's held transient keeps the two pin currents alone, and the
+  model bench's decks only the columns of their tables.
+- At tt the model's corner set is the trim point itself, so the block deck runs
+  those tables once and the corner set reads them.
+
+Runs of commit 0ecfe54's tools at tt (`signoff sim signoff/bretrim.toml BENCH
+--corner tt`, three benches side by side with one more simulation on the
+machine), peak resident set of the largest process and wall time:
+
+| Bench | Peak memory | Time |
+|---|---|---|
+| stability, one job | 1.62 GB | 258 s |
+| trim (two copies of the core) | 3.28 GB | 401 s |
+| model, without mismatch and ten samples | 1.60 GB | 243 s |
+
+They read a least phase margin of 59.57 degrees, TRIM 15 with every MTRIM at 63
+and a full scale 0.062 % under 25.6 mA, and a trimmed INL of 0.33 to 0.87 LSB
+over the ten samples.
+
+## Trim procedure over its run-time budget
+
+The trim bench now runs the whole production procedure on the transistors at
+1.8 V and 27 C: the TRIM search at code 1023, I(0), then the four MTRIM
+searches, 62 reads at tt. The old bench read each point from a cold operating
+point, and its six points took 210 s at tt on this machine (commit 7a053b6), so
+62 such reads would take over half an hour. The reads are now holds of one
+transient, which tools/trim.py drives through ngspice's pipe mode. The transient
+is stopped at the middle and end of each hold, the level sources are altered
+for the next trial, and the transient resumes. The budget is 300 s a corner.
+
+What we found while building it, from short runs of the tt core at 1.8 V and
+27 C (8 cores shared with other work, load average 4 to 10):
+
+- With one core and holds of 1 ms, a read that changed the code took 6.5 to
+  10 s, with 35 to 60 time points and 630 to 700 Newton iterations.
+- A TRIM change of one bit (16 to 24) took 11 points and 39 iterations. A change
+  from 16 to 15, which flips all five bits, and an MTRIM change of two bits took
+  500 to 650 iterations, about as many as a code change.
+- Holds of 40 us cut the iterations of a trim change by about a third, but the
+  pin still moved by 7e-5 of its value over the second half of the hold after a
+  TRIM change, close to the 1e-4 limit. Raising itl4 to 100 did not help.
+
+The bench therefore holds two copies of the core on shared TRIM and MTRIM nets,
+one at each code of a mirror's span, so one hold gives both reads of a trial
+and 62 reads take 35 holds of 200 us. A hold of both copies costs about 9 s,
+against 6.5 to 10 s for one read of one core. Every hold settles. The largest
+move over the second half of a hold is 2.5e-5 of the reading, after the first
+TRIM change, and the median is about 1e-10.
+
+The run of commit 47ad021 (`signoff sim signoff/bretrim.toml trim --corner tt`,
+and `--corner ss_cold`, the two side by side) took 420 s at tt and 493 s at
+ss_cold, of which the held transient took 347 s and 393 s. Both found TRIM 15
+and every MTRIM at 66 (the core has no mismatch here), with full scale at the
+corner 0.049 % and -0.232 % from 25.6 mA. The budget is missed by 1.4 and 1.6
+times. The cause is that every hold after a logic change needs 25 to 35 time
+points of about 15 Newton iterations, whatever the hold length (40 us to 1 ms)
+and itl4 (10 or 100). We did not find which nodes hold Newton back. Candidates
+are the MTRIM DAC's stacked sources, whose nodes carry 62.5 nA, and the
+output mirror's gain switch at the pre-bias current of code 0.
+
+## Model INL once the model sees the bow
+
+The model bench now reads every output mirror on the transistors at eight input
+currents (0 to 296 uA) and at MTRIM 0, 64 and 127, at 1.8 V and 27 C and at its
+corner, and interpolates between them (doc/inl.md). It runs the production trim
+procedure of tools/trim.py on the model with the 1.8 V, 27 C tables, holds the
+codes found and reads INL at the corner. The figures below come from
+`signoff sim signoff/bretrim.toml model --corner tt --samples 10 -j 2` at commit
+d3d5995, with the extracted array. Its samples are other draws than those of the
+earlier sections, because the output mirror has gained its trim devices since.
+
+| Run | Untrimmed INL (LSB) | Chord-trimmed INL (LSB) | Offset-trimmed INL (LSB) | TRIM | MTRIM 0 to 3 | Largest mirror bow after trim (LSB) |
+|---|---|---|---|---|---|---|
+| nominal | 0.199 | 0.199 | 0.202 | 15 | 64 64 64 64 | 0.19 |
+| sample 1 | 2.797 | 0.718 | 0.454 | 15 | 67 58 64 72 | 0.31 |
+| sample 2 | 8.149 | 1.134 | 0.692 | 16 | 53 58 71 79 | 0.49 |
+| sample 3 | 2.369 | 0.506 | 0.395 | 15 | 61 69 58 62 | 0.36 |
+| sample 4 | 3.699 | 0.892 | 0.573 | 16 | 59 78 57 63 | 0.53 |
+| sample 5 | 6.557 | 0.865 | 0.667 | 15 | 68 51 62 81 | 0.58 |
+| sample 6 | 4.356 | 1.124 | 0.663 | 16 | 69 49 72 67 | 0.54 |
+| sample 7 | 7.213 | 1.236 | 0.872 | 14 | 53 63 75 74 | 0.83 |
+| sample 8 | 2.849 | 0.968 | 0.272 | 15 | 62 66 56 70 | 0.22 |
+| sample 9 | 7.041 | 1.179 | 0.490 | 14 | 49 74 69 69 | 0.42 |
+| sample 10 | 7.306 | 1.102 | 0.414 | 16 | 49 70 64 81 | 0.30 |
+
+- Untrimmed, the INL is what the affine model read before (2.4 to 8.1 LSB), because
+  the chord errors of 0.1 to 3.5 % a mirror dominate it.
+- Without mismatch the model now reads 0.20 LSB where the affine model read
+  0.01 LSB. Each mirror bows by 0.19 LSB along its span by itself, which a line
+  through three points could not show.
+- A perfect chord trim of each mirror leaves 0.51 to 1.24 LSB, the bow of M1's
+  offset, and five samples of ten stay above 1 LSB with it.
+- The offset trim found by the procedure leaves 0.27 to 0.87 LSB (sample 7).
+  After it every mirror's rise over its span is within 0.1 % of its share, so
+  what is left is each mirror's own bow (trimmed_bow_k_lsb).
+- Both block sets of a sample come from one simulation. A sample's header sets
+  MC_MM_SWITCH=1 and `.option seed=N`, and the kit draws every device's mismatch
+  once, when the netlist is expanded. The bench changes supply, temperature and
+  MTRIM between its transients with `alter` and `option` and never parses the
+  netlist again. At tt the corner is the trim point, and the two sets agree
+  exactly in every sample (set_shift_pct = 0). At ss_cold (`signoff sim
+  signoff/bretrim.toml model --corner ss_cold,ff_hot --samples 10 -j 2` at
+  commit d5d10e3, same bench) each mirror's distance from the mean of the four
+  at 256 uA, MTRIM 64, is -2.5 to +2.8 % at the trim point and about 15 % larger
+  at -20 C, with a correlation of 0.9999 over the forty mirrors.
+
+The same bench at ss_cold and ff_hot (`signoff sim signoff/bretrim.toml model
+--corner ss_cold,ff_hot --samples 10 -j 2` at commit d5d10e3) leaves at most
+0.95 LSB after the offset trim at ss_cold (sample 7) and 0.65 LSB at ff_hot
+(sample 5), against 9.3 and 7.1 LSB untrimmed and 1.42 and 1.11 LSB after a
+perfect chord trim (doc/inl.md). The codes are found at 1.8 V and 27 C on the
+corner's process, so what the trim leaves at ss_cold and ff_hot includes the
+drift of the bow with temperature. Without mismatch at ff_hot the trimmed INL is
+0.33 LSB against 0.17 LSB untrimmed, because the procedure moved mirror 3 by one
+step.
+
+At tt the whole core agrees with the model within 0.0005 % at TRIM 16 with every
+MTRIM at 0, 64 or 127 and within 0.06 % at TRIM 0, at codes 128, 255 and 1023
+alike. At ss_cold and ff_hot these points agree within 0.11 %. TRIM 31 still
+reads up to 0.27 % at tt and 0.33 % at ss_cold (see "Model agreement at the ends
+of the trim range").
+
+Those points sit on or next to the table points. Between them, the whole core at
+tt without mismatch (the bench's core deck cut to codes 40 and 100 at TRIM 16
+and MTRIM 64, 32 and 96 at commit 27b2273, against the tables of the tt run
+above) differs from the model by 0.5 to 2.2 uA, that is 0.02 to 0.09 LSB, the
+largest at code 40 with MTRIM 96, where both the input and the code fall between
+table points.
+
+## Block tables walked down towards the pre-bias
+
+The first deck of the mirror tables walked each set in one transient: the input
+up from 0 to 296 uA at MTRIM 64, then down again at MTRIM 0 and up at MTRIM 127.
+At tt, sample 1, one set had not finished after 7 minutes. Decks cut from it
+showed where: rising holds took about 1.1 s each, an MTRIM step at 296 uA about
+as much, but a fall from 296 uA to the pre-bias alone, or an MTRIM step with the
+input at 0, ran past 150 s in decks of two to four holds and was stopped. With the
+step spread over 200 us the MTRIM step at input 0 still took 18 s, at 16 Newton
+iterations a time point. The cause was not run down. In the bench the input is an
+ideal current source, whereas in the whole core IN hangs on the switch row, and
+the core deck, which also steps down from code 1023 to 128, finishes its 15
+holds in 82 s at tt.
+
+Fix: each MTRIM code is a transient of its own from a fresh operating point, and
+the input only rises within it. The tables are the same, but every set now
+costs three operating points.
+
+## Model bench cost with the mirror tables
+
+The model bench with the mirror tables misses its CPU budget of 60 s a mismatch
+sample and 200 s for the run without mismatch at ss_cold. In the runs of "Model
+INL once the model sees the bow" (8 cores shared with other work, two model runs
+at once) a sample took 122 to 198 CPU s at tt and 110 to 168 s at ss_cold and
+ff_hot, and the runs without mismatch took 203 s at tt, 228 s at ss_cold and
+193 s at ff_hot. The whole core's transient of 15 holds
+took 82 s at tt, 102 s at ss_cold and 80 s at ff_hot, against 26 to 50 s for the
+6 holds before.
+
+Most of a sample goes into the block deck's six transients of about 22 s each.
+Each starts from its own operating point, about 8 s of gmin stepping, and holds
+8 or 10 points at about 1.2 s each. In a deck cut from it without the array, a
+hold took 0.4 s and an operating point 5 s, so the array's 1024 devices carry
+about two thirds of the work, although the model only needs their currents at
+two points. Two ways would bring a sample under the budget, neither tried yet:
+operating points that converge directly (a node set of the gate lines and
+SHUNT nodes), and the array measured in a second, short simulation of the same
+sample, at the price of drawing the input mirror twice.
