@@ -147,7 +147,8 @@ def test_procedure_mirror_search_reads_high_minus_low():
     _, mtrims, _ = trim.procedure(pin_model([0.0, 0.0, -0.03, 0.0]))
     assert mtrims[2] > max(mtrims[k] for k in (0, 1, 3)) + 15
     zero = next(index for index, step in enumerate(steps) if step[2] == 0)
-    pairs = [(steps[index], steps[index + 1]) for index in range(zero + 1, len(steps), 2)]
+    centring = len(steps) - len(trim.BOW_CODES) - 1
+    pairs = [(steps[index], steps[index + 1]) for index in range(zero + 1, centring, 2)]
     assert len(pairs) >= 4 * 7
     assert all(high[2] > low[2] and high[3] > low[3] for high, low in pairs)
 
@@ -321,8 +322,8 @@ def test_held_keeps_the_testers_steps_and_codes():
     direct = trim.procedure(read)
     held = ModelHeld(read)
     assert trim.procedure(held.read) == direct
-    assert len(held.holds) <= 6 + 1 + 4 * 8
-    assert len(held.holds) <= len(direct[2]) // 2 + 4
+    assert len(held.holds) <= 6 + 1 + 4 * 8 + len(trim.BOW_CODES)
+    assert len(held.holds) <= len(direct[2]) // 2 + 6
 
 
 # PRINTED STEPS
@@ -331,13 +332,89 @@ def test_step_lines_give_each_step_and_difference():
     steps = [(16, (64,) * 4, 1023, 25.0e-3), (24, (64,) * 4, 1023, 26.0e-3), (24, (64,) * 4, 0, 0.2e-3),
              (24, (0, 64, 64, 64), 256, 6.0e-3), (24, (0, 64, 64, 64), 0, 0.15e-3),
              (24, (0, 64, 64, 64), 512, 6.3e-3), (24, (0, 64, 64, 64), 256, 6.0e-3)]
+    steps += [(24, (0, 64, 64, 64), code, (code + 8) * 25e-6) for code in trim.BOW_CODES]
+    steps.append((24, (1, 63, 64, 64), 1023, 25.8e-3))
     lines = trim.step_lines(steps)
     assert "# step  1: TRIM 16, MTRIM  64  64  64  64, CODE 1023, read  25.0000 mA" in lines
     assert lines[lines.index("# I(0)") + 1] == "# step  3: TRIM 24, MTRIM  64  64  64  64, CODE    0, read   0.2000 mA"
     assert "# MTRIM0 search on I(256) - I(0) for 6.3562 mA" in lines  # 256 x (25.6 - 0.2) / 1023
-    assert lines[-4].endswith("CODE    0, read   0.1500 mA, I(256) - I(0) = 5.8500 mA")
+    bow = lines.index("# bow reads at the codes found, boundaries and middles of the mirrors")
+    assert lines[bow - 4].endswith("CODE    0, read   0.1500 mA, I(256) - I(0) = 5.8500 mA")
     assert "# MTRIM1 search on I(512) - I(256) for 6.3562 mA" in lines
-    assert lines[-1].endswith("I(512) - I(256) = 0.3000 mA")
+    assert lines[bow - 1].endswith("I(512) - I(256) = 0.3000 mA")
+    assert lines[bow + 1] == "# step  8: TRIM 24, MTRIM   0  64  64  64, CODE 1023, read  25.7750 mA"
+    assert lines[-1] == "# step 17: TRIM 24, MTRIM   1  63  64  64, CODE 1023, read  25.8000 mA"
+
+
+def test_step_lines_fail_without_the_centring_reads():
+    steps = [(16, (64,) * 4, 1023, 25e-3), (16, (64,) * 4, 0, 0.2e-3), (16, (64,) * 4, 256, 6e-3), (16, (64,) * 4, 0, 0.2e-3)]
+    steps += [(16, (64,) * 4, code, 1e-3) for code in trim.BOW_CODES[:-1]]
+    steps += [(16, (64,) * 4, 1023, 25e-3), (16, (64,) * 4, 1023, 25e-3)]
+    with pytest.raises(trim.TrimError):
+        trim.step_lines(steps)
+
+
+# BOW CENTRING
+
+def bowed_readings(bows, unit=25e-6):
+    """Boundary and middle reads of a DAC of 25 uA steps whose mirror k bows by bows[k] LSB at its middle."""
+    readings = {code: code * unit for code in trim.BOW_CODES}
+    for k, code in enumerate(trim.MIDDLES):
+        readings[code] += bows[k] * unit
+    return readings
+
+
+def test_straight_dac_reads_no_inl_and_stays_at_its_chord_codes():
+    readings = bowed_readings([0, 0, 0, 0])
+    assert trim.predicted_inl(readings, (0,) * 4, [0.4 * 25e-6] * 4) == pytest.approx(0, abs=1e-9)
+    assert trim.centred([60, 61, 62, 63], [0.4 * 25e-6] * 4, readings) == [60, 61, 62, 63]
+
+
+def test_predicted_inl_takes_the_worst_code_in_either_order():
+    assert trim.predicted_inl(bowed_readings([0.3, -0.8, 0, 0]), (0,) * 4, [1e-6] * 4) == pytest.approx(0.8)
+    assert trim.predicted_inl(bowed_readings([0.8, -0.3, 0, 0]), (0,) * 4, [1e-6] * 4) == pytest.approx(0.8)
+
+
+def test_predicted_inl_moves_the_codes_after_a_mirror():
+    # mirror 0 gains 1 LSB of span: code 256 sits 1 LSB high before the endpoint line takes 1/1023 of it a code
+    moved = trim.predicted_inl(bowed_readings([0, 0, 0, 0]), (1, 0, 0, 0), [25e-6, 1e-6, 1e-6, 1e-6])
+    assert moved == pytest.approx(1 - 256 / 1023, rel=1e-3)
+
+
+def test_centring_lowers_the_boundaries_under_a_common_bow():
+    # every mirror bows up by 1 LSB, so the three inner boundaries must fall, by shorter
+    # spans below them, and the predicted INL halves
+    slopes = [0.4 * 25e-6] * 4
+    readings = bowed_readings([1.0] * 4)
+    codes = trim.centred([64] * 4, slopes, readings)
+    assert codes[0] < 64 and codes[3] > 64
+    moves = [code - 64 for code in codes]
+    assert trim.predicted_inl(readings, moves, slopes) < 0.75
+    assert all(abs(move) <= 3 for move in moves)
+
+
+def test_centring_follows_the_bow_sign():
+    slopes = [0.4 * 25e-6] * 4
+    up = trim.centred([64] * 4, slopes, bowed_readings([1.0] * 4))
+    down = trim.centred([64] * 4, slopes, bowed_readings([-1.0] * 4))
+    assert up[0] < 64 < down[0]
+    assert up[3] > 64 > down[3]
+
+
+def test_centring_keeps_codes_within_range():
+    codes = trim.centred([0, 127, 64, 64], [0.4 * 25e-6] * 4, bowed_readings([1.0, -1.0, 1.0, 1.0]))
+    assert all(0 <= code <= 127 for code in codes)
+
+
+def test_span_slope_from_the_nearest_trials():
+    trials = [(64, 6.0e-3), (32, 5.9e-3), (48, 5.95e-3), (40, 5.93e-3), (44, 5.94e-3), (42, 5.935e-3), (43, 5.9375e-3)]
+    assert trim.span_slope(43, trials) == pytest.approx(2.5e-6)
+
+
+@pytest.mark.parametrize("trials", [[(64, 6e-3)], [(64, 6e-3), (32, 6.1e-3)], [(64, 6e-3), (32, 6e-3)]])
+def test_span_slope_fails_on_one_code_or_a_falling_span(trials):
+    with pytest.raises(trim.TrimError):
+        trim.span_slope(64, trials)
 
 
 @pytest.mark.parametrize("steps", [[], [(16, (64,) * 4, 1023, 25e-3)], [(16, (64,) * 4, 0, 0.2e-3), (16, (64,) * 4, 256, 6e-3)]])

@@ -4,11 +4,14 @@
 At 1.8 V and 27 C with the pin forced to 1.5 V: TRIM[4:0] by successive
 approximation at code 1023 with every MTRIM at 64, then I(0), then each MTRIMk by
 successive approximation on I(256(k+1)) - I(256k) (mirror 3: I(1023) - I(768))
-against its share of 25.6 mA - I(0). Full scale is then read at the corner with
-the LED model on the pin.
+against its share of 25.6 mA - I(0). The boundaries and middles of the mirrors
+are read once at those codes, and each MTRIM moves by up to three codes so that
+the mirrors' bows are centred on the endpoint line. Full scale is then read at
+the corner with the LED model on the pin.
 """
 
 import argparse
+import itertools
 import os
 import queue
 import resource
@@ -72,9 +75,11 @@ def procedure(read, target=TARGET):
     read(trim, mtrims, code) returns the pin current with the pin forced. TRIM is searched
     at code 1023 with every mirror at its middle code, then I(0) is read, then each mirror's
     code is searched on I(high) - I(low) against its share of 25.6 mA - I(0), reading both
-    codes at every trial. steps lists (trim, mtrims, code, current) in the order read.
+    codes at every trial. The BOW_CODES are then read once, each MTRIM is centred, and
+    full scale is read at the codes returned. steps lists (trim, mtrims, code, current)
+    in the order read.
     """
-    steps, mtrims = [], [MIRROR_MIDDLE] * 4
+    steps, mtrims, slopes = [], [MIRROR_MIDDLE] * 4, []
 
     def logged(trim, codes, code):
         current = read(trim, tuple(codes), code)
@@ -91,8 +96,69 @@ def procedure(read, target=TARGET):
             codes = mtrims[:k] + [trial] + mtrims[k + 1:]
             return logged(trim, codes, high) - logged(trim, codes, low)
 
-        mtrims[k], _ = search(difference, goal, MIRROR_BITS)
+        mtrims[k], trials = search(difference, goal, MIRROR_BITS)
+        slopes.append(span_slope(mtrims[k], trials))
+
+    readings = {code: logged(trim, mtrims, code) for code in BOW_CODES}
+    mtrims = centred(mtrims, slopes, readings)
+    logged(trim, mtrims, FULL_CODE)
     return trim, mtrims, steps
+
+
+# BOW CENTRING
+# Within a mirror's range the trimmed current bows away from its chord, by up to
+# about 1 LSB at the middle code. Each MTRIM is moved by a few codes from the
+# chord, so that the boundaries between mirrors sit where the bows are centred on
+# the line through codes 0 and 1023. The tester reads the boundaries and middles
+# once at the chord codes and predicts each move from the search's own slope.
+BOW_CODES = (1023, 768, 896, 512, 256, 640, 384, 0, 128)
+BOUNDARIES = (0, 256, 512, 768, 1023)
+MIDDLES = (128, 384, 640, 896)
+CENTRE_MOVES = range(-3, 4)
+
+
+def span_slope(code, trials):
+    """Rise of a mirror's span per MTRIM code, from the two trials nearest the code found."""
+    nearest = sorted(trials, key=lambda trial: (abs(trial[0] - code), trial[0]))
+    first = nearest[0]
+    second = next((trial for trial in nearest if trial[0] != first[0]), None)
+    if second is None:
+        raise TrimError("a mirror search read only one code")
+    slope = (second[1] - first[1]) / (second[0] - first[0])
+    if not slope > 0:
+        raise TrimError(f"mirror span falls with MTRIM near code {code} ({slope:g} A a code)")
+    return slope
+
+
+def predicted_inl(readings, moves, slopes):
+    """Largest |INL| in LSB at the boundaries and middles once each mirror's span moves by slope times moves."""
+    shift = {code: 0.0 for code in readings}
+    for k, (move, slope) in enumerate(zip(moves, slopes)):
+        low, high = BOUNDARIES[k], BOUNDARIES[k + 1]
+        for code in readings:
+            if code >= high:
+                shift[code] += move * slope
+            elif code > low:
+                shift[code] += move * slope * (code - low) / (high - low)
+    currents = {code: readings[code] + shift[code] for code in readings}
+    lsb = (currents[FULL_CODE] - currents[0]) / FULL_CODE
+    return max(abs((currents[code] - currents[0]) / lsb - code) for code in currents)
+
+
+def centred(mtrims, slopes, readings):
+    """MTRIM codes within CENTRE_MOVES of the chord codes that give the least predicted INL.
+
+    Of moves within 0.01 LSB of the least, the one that shifts full scale least is taken."""
+    best = None
+    for moves in itertools.product(CENTRE_MOVES, repeat=4):
+        codes = [code + move for code, move in zip(mtrims, moves)]
+        if not all(0 <= code < 1 << MIRROR_BITS for code in codes):
+            continue
+        shift = abs(sum(move * slope for move, slope in zip(moves, slopes)))
+        key = (round(predicted_inl(readings, moves, slopes), 2), round(shift, 9), sum(map(abs, moves)), moves)
+        if best is None or key < best[0]:
+            best = key, codes
+    return best[1]
 
 
 # TRANSISTOR MEASUREMENT
@@ -346,13 +412,16 @@ def step_lines(steps, target=TARGET):
                 f"CODE {code:4d}, read {current * 1e3:8.4f} mA{note}")
 
     zero = next((index for index, step in enumerate(steps) if step[2] == 0), None)
-    if zero is None or (len(steps) - zero - 1) % 2:
+    centring = len(steps) - len(BOW_CODES) - 1
+    if zero is None or centring < zero + 1 or (centring - zero - 1) % 2:
         raise TrimError("the steps hold no I(0) read, or a mirror read without its pair")
+    if tuple(step[2] for step in steps[centring:]) != (*BOW_CODES, FULL_CODE):
+        raise TrimError("the steps do not end with the bow reads and full scale at the centred codes")
     lines += [line(number, step) for number, step in enumerate(steps[:zero], 1)]
     lines += ["# I(0)", line(zero + 1, steps[zero])]
     spans = {frozenset(mirror_span(k)[:2]): k for k in range(4)}
     mirror = None
-    for number in range(zero + 2, len(steps) + 1, 2):
+    for number in range(zero + 2, centring + 1, 2):
         first, second = steps[number - 1], steps[number]
         k = spans.get(frozenset((first[2], second[2])))
         if k is None:
@@ -363,6 +432,10 @@ def step_lines(steps, target=TARGET):
             lines.append(f"# MTRIM{k} search on I({high}) - I({low}) for {goal * 1e3:.4f} mA")
         difference = (first[3] - second[3]) * (1 if first[2] == high else -1)
         lines += [line(number, first), line(number + 1, second, f", I({high}) - I({low}) = {difference * 1e3:.4f} mA")]
+    lines.append("# bow reads at the codes found, boundaries and middles of the mirrors")
+    lines += [line(number, step) for number, step in enumerate(steps[centring:-1], centring + 1)]
+    lines.append("# MTRIM moved for the least INL at those codes, then full scale")
+    lines.append(line(len(steps), steps[-1]))
     return lines
 
 
