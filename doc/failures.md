@@ -654,10 +654,44 @@ sets it. An offset between M1's and M2's gates cancels a threshold offset at
 every current, but not a mismatch of their current factors, whose share of the
 ratio error grows with the current while the threshold's shrinks.
 
-The stretch row stands in signoff/pending as inl-stretch with 1.05 LSB. No
-attempt at it is recorded yet. The levers are a larger M1, whose current
-factor then matches M2's better at the cost of the input loop's margin (see
-"Output mirror ratio matching"), and a second trim point per mirror.
+The model bench at tt on this machine (`signoff sim signoff/bretrim.toml model
+--corner tt --samples 10` at 9b4fe70, the same circuit and procedure) read the
+same 0.26 to 1.05 LSB. Over the ten samples the INL within a mirror's range runs
+from about -0.19 LSB at its first codes to a hump above the chord at its middle,
+and in sample 10 all four humps point up (0.52, 0.84, 0.71 and 0.40 LSB above
+the chord at codes 128, 384, 640 and 896). The hump moves by about 0.065 LSB and
+the mirror's span by about 0.42 LSB for each MTRIM step (the model of sample 10
+at MTRIM 64 and at the codes found), so the hump comes mostly with the offset
+that the trim sets, and the span trim and the bow can't both be zeroed by one
+code. The endpoint line through codes 0 and 1023, however, does not need every
+boundary between mirrors on it.
+
+### Attempt 1: bows centred on the endpoint line
+
+After the four MTRIM searches the procedure reads codes 0, 128, 256, 384, 512,
+640, 768, 896 and 1023 once at the codes found. It takes each mirror's change of
+span per code from the two trials of its search nearest the code found, and tries
+every move of up to three codes of each MTRIM (2401 sets). For each set it
+predicts the nine currents, with each span's change spread linearly over its
+mirror's range, and keeps the set with the least |INL| at the nine codes. Within
+0.01 LSB of that it keeps the set that moves full scale least. The tester reads
+10 more currents, 72 in all.
+
+`make inl` at 22ff1db (ten samples at each corner, doc/inl.md) reads a trimmed
+INL of 0.26 to 0.63 LSB at tt, 0.38 to 0.83 LSB at ss_cold and 0.28 to 0.70 LSB
+at ff_hot, worst at ss_cold, sample 4. Before, the same runs read up to 1.05 LSB
+at tt. The stretch row is met at every corner, so inl-stretch has left
+signoff/pending.
+
+- The nine reads see the humps at the middle codes but not the dip at each
+  mirror's first codes, so a few samples got worse (tt sample 4, 0.42 to 0.60
+  LSB) and the nominal run went from 0.31 to 0.40 LSB at tt.
+- The moves shift full scale at the trim point by -0.5 to +0.5 % in the model's
+  samples, within one TRIM step. Without mismatch the trim bench at ss_cold
+  (`signoff sim signoff/bretrim.toml trim --corner ss_cold` at 22ff1db) kept its
+  chord codes (MTRIM 63 for all four) and read full scale -0.25 % off.
+- The planted sign slip in the mirror search now stops the procedure: the span
+  falls with the code near MTRIM 127, so the trim bench prints no full scale.
 
 ## Bench run times
 
