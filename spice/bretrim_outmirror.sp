@@ -73,7 +73,11 @@ XGU shunt VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.5
 XGR shunt gate1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/16 of M1
 
 * PRE-BIAS
-XPRE IN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2 units
+* Two array units, because the model takes the pre-bias as two units. A single W 3
+* device carried 1.76 uA at tt, and the model's table then bent between its first
+* two points into a 0.19 LSB dip over the first codes of every mirror's range.
+XPREA IN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; one unit
+XPREB IN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * SLEW ASSIST
 * On a rising step IN runs up past the gate line, and this diode then charges the
@@ -153,6 +157,19 @@ XD6A tsrc6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.
 XD6B tsrc6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XD6C tsrc6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XD6D tsrc6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* The DAC's seven bits give 127/16 units against the sinks' 8, so M2's gate sat half a
+* step above M1's at code 64, and the sinks' pull over the sources at the gate line's
+* voltage added as much again: 0.24 to 0.33 mV at tt, which bowed every trimmed
+* mirror. An eighth of a unit into gate1 puts code 64 within 0.1 mV of zero.
+XC0A tf1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; eight units in series, 1/8 unit
+XC0B tf2 VBP tf1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC0C tf3 VBP tf2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC0D tf4 VBP tf3 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC0E tf5 VBP tf4 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC0F tf6 VBP tf5 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC0G tf7 VBP tf6 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XC0H gate1 VBP tf7 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 XSBA sinkref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two units, as the DAC's own
 XSBB sinkref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
