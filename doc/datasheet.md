@@ -156,11 +156,23 @@ and prints each of them. The tester's steps are:
    starting from 0: at every trial measure I(256(k+1)) and I(256k) (mirror 3:
    I(1023) and I(768)), keep the bit if their difference is at most the target,
    and finish with the closer of the code found and the code one above it.
-5. Hold TRIM and the four MTRIM codes, at every supply and temperature.
+5. At the four codes found, measure I(0), I(128), I(256) and so on in steps of 128
+   up to I(1023). For each mirror take the change of its difference per MTRIM step
+   from the two trials of its search nearest the code found.
+6. Try every move of -3 to +3 steps of each MTRIMk. For each set of moves, add each
+   mirror's change of difference to the nine currents, in full above its range and
+   in proportion to the code within it, and take the largest |INL| of the nine
+   against the line through I(0) and I(1023). Keep the set with the least, and
+   among sets within 0.01 LSB of it the one that moves I(1023) least, then the one
+   with the fewest steps. Measure I(1023) at the codes kept.
+7. Hold TRIM and the four MTRIM codes, at every supply and temperature.
 
 The search takes at most 6 measurements for TRIM, one for I(0) and 16 for each
-mirror. Full scale then sits within about one TRIM step of 25.6 mA at the trim
-point, and the line through codes 0 and 1023 is the ideal line.
+mirror, and the centring of steps 5 and 6 takes 10 more. Each mirror's current
+bows above its chord by up to about 1 LSB at the middle of its range, and steps 5
+and 6 move the boundaries between the mirrors so that the bows are centred on the
+line through codes 0 and 1023. Full scale then sits within about one TRIM step of
+25.6 mA at the trim point.
 
 ## Curves
 

@@ -654,7 +654,7 @@ sets it. An offset between M1's and M2's gates cancels a threshold offset at
 every current, but not a mismatch of their current factors, whose share of the
 ratio error grows with the current while the threshold's shrinks.
 
-The model bench at tt on this machine (`signoff sim signoff/bretrim.toml model
+The model bench at tt (`signoff sim signoff/bretrim.toml model
 --corner tt --samples 10` at 9b4fe70, the same circuit and procedure) read the
 same 0.26 to 1.05 LSB. Over the ten samples the INL within a mirror's range runs
 from about -0.19 LSB at its first codes to a hump above the chord at its middle,
@@ -692,6 +692,63 @@ signoff/pending.
   chord codes (MTRIM 63 for all four) and read full scale -0.25 % off.
 - The planted sign slip in the mirror search now stops the procedure: the span
   falls with the code near MTRIM 127, so the trim bench prints no full scale.
+
+With the pre-bias of two units and the trim's centre at code 64 (see "Output
+mirror bow without mismatch"), `make inl` at 3dbc6db reads 0.18 to 0.54 LSB at
+tt, 0.09 to 0.58 LSB at ss_cold and 0.16 to 0.51 LSB at ff_hot, worst at ss_cold,
+sample 1. Its mismatch samples are other draws than those above, because the
+mirror gained ten devices ahead of M2's units.
+
+## Output mirror bow without mismatch
+
+Without mismatch the model bench at tt read a trimmed INL of 0.31 LSB (9b4fe70),
+with the same shape in every mirror's range: -0.19 LSB over its first codes and a
+hump of 0.25 LSB above the chord at its middle. A deck of one output mirror swept
+from 0 to 300 uA of input in 1 uA steps, with OUT at 1.5 V and VBP and VRI from
+the input mirror, split the mirror's ratio error into M1's gm/Id times the offset
+between M2's and M1's gates, and M1's gds/Id times the offset between M2's drain
+and IN, within 0.002 LSB. M1's gm/Id falls from 18.6 to 10.9 /V over the range,
+so a fixed gate offset bows the transfer.
+
+| Share of the bow over one mirror's range, tt, 9b4fe70 | MTRIM 64 | MTRIM 66 |
+|---|---|---|
+| Fixed gate offset (M2's gate 0.24 mV above M1's at 64, 0.53 mV at 66) | +0.104 LSB | +0.223 LSB |
+| Gate offset that moves with the gate line (trim sources and sinks) | +0.009 / -0.003 LSB | the same |
+| Input amplifier's offset with the gain switch | +0.018 / -0.028 LSB | the same |
+| Boost amplifier's offset | +0.021 LSB | the same |
+| Clamp, gain switch replica, slew assist, follower | below 0.002 LSB | the same |
+
+- The trim DAC's seven bits give 127/16 units against the sinks' 8, so code 64
+  left M2's gate half a step above M1's, and the sinks pulled 1 to 2 % harder
+  than the sources at the gate line's voltage.
+- The dip over the first codes came from the model. The model takes the
+  pre-bias as two array units (2.0 uA), but XPRE was one W 3 device that carried
+  1.76 uA at tt, and the spline between the tables' first two points then bent
+  into -0.19 LSB at code 5. On the transistors the mirror's lowest point was
+  -0.014 LSB.
+
+Fix (1a11d75): the pre-bias is two array units (XPREA, XPREB), 2.02 uA, and an
+eighth of a unit (XC0A to XC0H) feeds gate1, which puts the gate offset at code
+64 within -0.06 to +0.08 mV at tt, ss_cold and ff_hot. The pin carries about
+200 uA at code 0 in place of 176 uA at tt. These runs were made with the
+procedure before the bow centring, at 1a11d75 against 9b4fe70:
+
+| Run | Before | After |
+|---|---|---|
+| model, tt, no mismatch: trimmed INL | 0.308 LSB (TRIM 14, MTRIM 66) | 0.126 LSB (TRIM 15, MTRIM 62) |
+| model, tt, no mismatch: untrimmed INL | 0.198 LSB | 0.026 LSB |
+| model, tt, 10 samples: worst trimmed INL | 1.051 LSB (sample 10) | 0.637 LSB (sample 6) |
+| stability, ff_hot: least phase margin | 50.8 deg | 53.8 deg |
+| stability, ss_cold: least phase margin | 52.24 deg | 52.23 deg |
+| transient, ff_hot: settle_rise, rise_overshoot | 118.0 ns, 4.59 % | 117.2 ns, 4.52 % |
+| transient, ss_cold: settle_rise, rise_overshoot | 107.8 ns, 6.11 % | 106.3 ns, 6.13 % |
+
+The fixed source moves the input amplifier's offset (IN - VRI at code 0 from
++2.9 to -5.4 mV at tt), which we checked only at the three sign-off corners.
+Samples whose M1 offset was negative got worse (tt sample 6, 0.33 to 0.64 LSB),
+because the centre no longer leans towards them. What is left at tt without
+mismatch is the MTRIM search taking up TRIM's rounding of up to half a 0.78 %
+step, two or three MTRIM steps that the offset trim turns into a bow.
 
 ## Bench run times
 
