@@ -59,7 +59,7 @@ logic:
 	bash tests/logic/run_logic.sh $(BUILD)/logic
 
 # PRODUCTION TRIM
-# The tester's whole procedure (TRIM, I(0), then MTRIM0 to MTRIM3) at 1.8 V and
+# The tester's whole procedure (TRIM, I(0), MTRIM0 to MTRIM3, then the bow centring) at 1.8 V and
 # 27 C on the typical transistors, each step printed as a tester would copy it,
 # then full scale with the LED model. --sweep gives full scale at every TRIM.
 trim: setup

@@ -695,7 +695,8 @@ signoff/pending.
 
 With the pre-bias of two units and the trim's centre at code 64 (see "Output
 mirror bow without mismatch"), `make inl` at 3dbc6db reads 0.18 to 0.54 LSB at
-tt, 0.09 to 0.58 LSB at ss_cold and 0.16 to 0.51 LSB at ff_hot, worst at ss_cold,
+tt, 0.33 to 0.58 LSB at ss_cold and 0.21 to 0.51 LSB at ff_hot over the ten
+samples (0.13, 0.09 and 0.16 LSB without mismatch), worst at ss_cold,
 sample 1. Its mismatch samples are other draws than those above, because the
 mirror gained ten devices ahead of M2's units.
 
