@@ -411,10 +411,15 @@ def test_span_slope_from_the_nearest_trials():
     assert trim.span_slope(43, trials) == pytest.approx(2.5e-6)
 
 
-@pytest.mark.parametrize("trials", [[(64, 6e-3)], [(64, 6e-3), (32, 6.1e-3)], [(64, 6e-3), (32, 6e-3)]])
-def test_span_slope_fails_on_one_code_or_a_falling_span(trials):
+def test_span_slope_fails_on_one_code():
     with pytest.raises(trim.TrimError):
-        trim.span_slope(64, trials)
+        trim.span_slope(64, [(64, 6e-3)])
+
+
+@pytest.mark.parametrize("trials", [[(64, 6e-3), (32, 6.1e-3)], [(64, 6e-3), (32, 6e-3)]])
+def test_falling_span_keeps_the_chord_codes(trials):
+    assert trim.span_slope(64, trials) is None
+    assert trim.centred([127, 64, 64, 64], [None, 1e-5, 1e-5, 1e-5], bowed_readings([1.0] * 4)) == [127, 64, 64, 64]
 
 
 @pytest.mark.parametrize("steps", [[], [(16, (64,) * 4, 1023, 25e-3)], [(16, (64,) * 4, 0, 0.2e-3), (16, (64,) * 4, 256, 6e-3)]])

@@ -118,16 +118,14 @@ CENTRE_MOVES = range(-3, 4)
 
 
 def span_slope(code, trials):
-    """Rise of a mirror's span per MTRIM code, from the two trials nearest the code found."""
+    """Rise of a mirror's span per MTRIM code, from the two trials nearest the code found, or None where it does not rise."""
     nearest = sorted(trials, key=lambda trial: (abs(trial[0] - code), trial[0]))
     first = nearest[0]
     second = next((trial for trial in nearest if trial[0] != first[0]), None)
     if second is None:
         raise TrimError("a mirror search read only one code")
     slope = (second[1] - first[1]) / (second[0] - first[0])
-    if not slope > 0:
-        raise TrimError(f"mirror span falls with MTRIM near code {code} ({slope:g} A a code)")
-    return slope
+    return slope if slope > 0 else None
 
 
 def predicted_inl(readings, moves, slopes):
@@ -149,6 +147,9 @@ def centred(mtrims, slopes, readings):
     """MTRIM codes within CENTRE_MOVES of the chord codes that give the least predicted INL.
 
     Of moves within 0.01 LSB of the least, the one that shifts full scale least is taken."""
+    # A span that does not rise with the code can't be centred; the chord codes stand.
+    if None in slopes:
+        return list(mtrims)
     best = None
     for moves in itertools.product(CENTRE_MOVES, repeat=4):
         codes = [code + move for code, move in zip(mtrims, moves)]
