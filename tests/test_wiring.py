@@ -3,14 +3,14 @@ import pytest
 from tools import mapping, wiring
 
 
-def planned_waves(units=mapping.units, step=5e-9):
+def planned_waves(units=mapping.units, step=5e-9, codes=wiring.CODES):
     """Ideal node currents: each code's planned units plus the bias legs, from its load edge on."""
-    stop = wiring.load_edge(len(wiring.CODES))
+    stop = wiring.load_edge(len(codes))
     time = [n * step for n in range(int(stop / step) + 1)]
     columns = [[] for _ in wiring.PROBES]
     for t in time:
-        index = max(0, min(len(wiring.CODES) - 1, int((t - wiring.START) // (wiring.HOLD * wiring.PERIOD))))
-        code = wiring.CODES[index] if t >= wiring.START else 0
+        index = max(0, min(len(codes) - 1, int((t - wiring.START) // (wiring.HOLD * wiring.PERIOD))))
+        code = codes[index] if t >= wiring.START else 0
         planned = units(code)
         for column, node in zip(columns, wiring.PROBES):
             column.append((planned[node] + wiring.bias_units(node)) * wiring.UNIT)
@@ -69,3 +69,64 @@ def test_garbled_waves_fail():
 def test_empty_waves_fail():
     with pytest.raises(wiring.WiringError):
         wiring.read_waves("", 8)
+
+
+def test_parts_cover_every_code_once_in_order():
+    parts = [wiring.part_codes(part) for part in range(wiring.PARTS)]
+    assert [code for part in parts for code in part] == wiring.CODES
+    assert all(parts)
+
+
+def test_part_deck_stops_after_its_own_codes():
+    codes = wiring.part_codes(2)
+    text = wiring.deck("h.spice", "c.spice", 1.8, 3.6, codes, "wiring_wave_2.txt")
+    assert f"tran 0.5n {wiring.load_edge(len(codes)):.4g} 0 2n" in text
+    assert "wrdata wiring_wave_2.txt" in text
+
+
+MEMINFO = "MemTotal:       24000000 kB\nMemFree:         1000000 kB\nMemAvailable:    5000000 kB\n"
+
+
+def test_available_memory_reads_meminfo():
+    assert wiring.available_memory(MEMINFO) == 5000000 * 1024
+
+
+@pytest.mark.parametrize("text", ["", "MemAvailable: lots kB\n", "MemAvailable: 5000 MB\n"])
+def test_garbled_meminfo_fails(text):
+    with pytest.raises(wiring.WiringError):
+        wiring.available_memory(text)
+
+
+def test_parts_run_one_after_another_without_memory():
+    import threading
+    running, most, lock = [0], [0], threading.Lock()
+
+    def run_part(part):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        threading.Event().wait(0.05)
+        with lock:
+            running[0] -= 1
+        return part
+
+    assert wiring.run_parts(run_part, memory=lambda: 0) == list(range(wiring.PARTS))
+    assert most[0] == 1
+    assert wiring.run_parts(run_part, memory=lambda: 1e12) == list(range(wiring.PARTS))
+
+
+def test_a_failed_part_fails_the_bench():
+    def run_part(part):
+        if part == 1:
+            raise wiring.WiringError("no waves")
+        return (0, 8, 0.0)
+    with pytest.raises(wiring.WiringError):
+        wiring.run_parts(run_part, memory=lambda: 1e12)
+
+
+def test_each_part_is_checked_against_its_own_codes():
+    codes = wiring.part_codes(1)
+    misrouted, checked, _ = wiring.check(planned_waves(codes=codes), codes)
+    assert (misrouted, checked) == (0, 8 * len(codes))
+    misrouted, _, _ = wiring.check(planned_waves(codes=codes), wiring.part_codes(2)[:len(codes)])
+    assert misrouted > 0

@@ -6,10 +6,13 @@ The codes that tell the wiring apart: each LSB bit alone (1 to 32), and both end
 every segment (64k and 64k + 63). Each code is held for two clocks; the last 50 ns
 of the second give the currents of the four mirror input devices and the four dump
 sinks, which are compared with the mapping's units plus each node's 2 uA bias leg.
+The codes run in three simulations, each from reset, side by side where the
+machine's memory has room.
 """
 
 import os
 import sys
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +27,8 @@ BIAS_UNITS = {"IN": 2, "D": 8}  # pre-bias leg of each mirror, keep-alive leg of
 UNIT = 1e-6  # A, IREF / 16 at the default trim
 TOLERANCE_UNITS, TOLERANCE_SHARE = 0.5, 0.03
 WINDOW = 50e-9
+PARTS = 3
+PART_MEMORY = 3.5e9  # bytes, about 2.5 GB a run of the whole macro and a margin
 
 # PROBES
 # The device whose drain current is the node's current at DC.
@@ -40,12 +45,18 @@ def load_edge(index):
     return START + index * HOLD * PERIOD
 
 
-def code_waves(vdd):
+def part_codes(part):
+    """The part-th of PARTS runs of consecutive CODES."""
+    size = -(-len(CODES) // PARTS)
+    return CODES[part * size:(part + 1) * size]
+
+
+def code_waves(vdd, codes=CODES):
     """PWL text for CODE0..CODE9: each code is put on the bus half a clock before its edge."""
     waves = []
     for bit in range(10):
         points, level = [(0.0, 0.0)], 0
-        for index, code in enumerate(CODES):
+        for index, code in enumerate(codes):
             new = code >> bit & 1
             if new != level:
                 change = load_edge(index) - PERIOD / 2
@@ -55,8 +66,8 @@ def code_waves(vdd):
     return waves
 
 
-def deck(header, netlist, vdd, vled):
-    stop = load_edge(len(CODES))
+def deck(header, netlist, vdd, vled, codes=CODES, waves="wiring_wave.txt"):
+    stop = load_edge(len(codes))
     kit_cells = f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     lines = ["* bretrim wiring", f'.include "{header}"', f'.include "{ROOT}/spice/bretrim.sp"', f'.include "{netlist}"',
              f'.include "{ROOT}/build/bretrim_decoder.sp"', f'.include "{kit_cells}"', f'.include "{ROOT}/tests/cases/led_model.sp"',
@@ -66,11 +77,11 @@ def deck(header, netlist, vdd, vled):
              *mapping.mirror_trim_sources(vdd),
              f"VCLK NCLK 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)", "RCLK NCLK CLK 100",
              f"VRST NRST 0 PWL(0 0 130n 0 131n {vdd})", "RRST NRST RST_N 100"]
-    for bit, wave in enumerate(code_waves(vdd)):
+    for bit, wave in enumerate(code_waves(vdd, codes)):
         lines += [f"VC{bit} NC{bit} 0 {wave}", f"RC{bit} NC{bit} CODE{bit} 100"]
     lines += ["XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 " + " ".join(mapping.mirror_trim_pins()) + " CLK RST_N " + " ".join(f"CODE{bit}" for bit in range(10)) + " ILED bretrim",
               ".save " + " ".join(PROBES.values()),
-              ".control", f"tran 0.5n {stop:.4g} 0 2n", "wrdata wiring_wave.txt " + " ".join(PROBES.values()), ".endc", ".end"]
+              ".control", f"tran 0.5n {stop:.4g} 0 2n", f"wrdata {waves} " + " ".join(PROBES.values()), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -121,6 +132,27 @@ def check(waves, codes=CODES):
     return misrouted, checked, worst
 
 
+def available_memory(meminfo):
+    """MemAvailable of /proc/meminfo, in bytes."""
+    for line in meminfo.splitlines():
+        words = line.split()
+        if words[:1] == ["MemAvailable:"] and len(words) == 3 and words[2] == "kB" and words[1].isdigit():
+            return int(words[1]) * 1024
+    raise WiringError("no MemAvailable line in /proc/meminfo")
+
+
+def run_parts(run_part, memory=lambda: available_memory(Path("/proc/meminfo").read_text())):
+    """run_part(part) for every part; a part starts beside the others only where memory has room."""
+    with ThreadPoolExecutor(PARTS) as pool:
+        started = []
+        for part in range(PARTS):
+            busy = {future for future in started if not future.done()}
+            while busy and memory() < PART_MEMORY:
+                _, busy = wait(busy, return_when=FIRST_COMPLETED)
+            started.append(pool.submit(run_part, part))
+        return [future.result() for future in started]
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -130,8 +162,14 @@ def main():
         print(f"wiring: sign-off sets {missing}; run it as a sign-off bench", file=sys.stderr)
         return 1
     try:
-        ngspice.run(deck(header, netlist, vdd, vled), folder, "wiring", timeout=3600)
-        misrouted, checked, worst = check(read_waves((folder / "wiring_wave.txt").read_text(), len(PROBES)))
+        def run_part(part):
+            codes, waves = part_codes(part), f"wiring_wave_{part}.txt"
+            ngspice.run(deck(header, netlist, vdd, vled, codes, waves), folder, f"wiring_{part}", timeout=3600)
+            return check(read_waves((folder / waves).read_text(), len(PROBES)), codes)
+
+        results = run_parts(run_part)
+        misrouted, checked = sum(result[0] for result in results), sum(result[1] for result in results)
+        worst = max(result[2] for result in results)
     except (OSError, WiringError, ngspice.SimulationError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
