@@ -31,33 +31,30 @@ The datasheet (doc/datasheet.md) gives the pins, operating conditions, timing,
 the production trim steps and the main curves.
 
 The table comes from the sign-off run of `.ci/run` in a clean clone of commit
-7327358 on 2026-12-24, which ended in SIGNOFF PASS for the macro and for the
-drawn array. The stretch row inl_model gates nothing and was missed at one tt
-sample, and signoff/pending lists it. The run took 3934 s on 8 cores with 23 GiB,
-while one other single-thread simulation ran on the machine for most of it (see
-"Bench run times" in doc/failures.md). The unit array was simulated from its
-layout's extraction (capacitance only), and every other block from its SPICE
-schematic, at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C),
-with ten fixed-seed mismatch samples a corner for dnl and handoff_step and ten
-at tt for the model's INL. The commits after it change a comment in
-spice/bretrim_outmirror.sp, one test's check, signoff/pending and documents
-only.
+a141754 on 2026-12-24, which ended in SIGNOFF PASS for the macro and for the
+drawn array, with signoff/pending empty. The run took 2445 s (40.8 minutes) on
+8 cores with 23 GiB, over the 30 minutes that it aims at (see "Bench run times"
+in doc/failures.md). The unit array was simulated from its layout's extraction
+(capacitance only), and every other block from its SPICE schematic, at tt,
+ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C), with ten fixed-seed
+mismatch samples a corner for dnl and handoff_step and ten at tt for the
+model's INL.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| dnl | at most 0.5 LSB | 0.238 LSB | ss_cold, sample 7 | met | extracted array |
-| handoff_step | at least 0.2 LSB | 0.774 LSB | ss_cold, sample 8 | met | extracted array |
-| fs_trimmed | -4 to 4 % | 0.345 % | ff_hot | met | extracted array |
+| dnl | at most 0.5 LSB | 0.247 LSB | ss_cold, sample 7 | met | extracted array |
+| handoff_step | at least 0.2 LSB | 0.775 LSB | ss_cold, sample 8 | met | extracted array |
+| fs_trimmed | -4 to 4 % | -0.463 % | ss_cold | met | extracted array |
 | compliance | at most 1 % | 0.105 % | ff_hot | met | extracted array |
-| settle_rise | at most 200 ns | 118.0 ns | ff_hot | met | extracted array |
-| settle_fall | at most 200 ns | 72.7 ns | ff_hot | met | extracted array |
+| settle_rise | at most 200 ns | 117.2 ns | ff_hot | met | extracted array |
+| settle_fall | at most 200 ns | 71.3 ns | ff_hot | met | extracted array |
 | core_power | at most 4.5 mW | 3.04 mW | tt | met | extracted array |
-| function_typical | -4 to 4 % | 2.26 % | tt | met | extracted array |
-| function_corners | -10 to 10 % | 3.65 % | ss_cold | met | extracted array |
-| stability | at least 45 deg | 50.8 deg | ff_hot, input loop of mirror 0 at code 0 | met | extracted array |
-| model_agree_255 | at most 1 % | 0.258 % | ss_cold, TRIM 31 | met | model against extracted array |
-| model_agree_1023 | at most 1 % | 0.261 % | ff_hot, TRIM 31 | met | model against extracted array |
-| inl_model (stretch) | at most 1 LSB | 1.05 LSB | tt, sample 10 | **missed**, gates nothing, pending | model, trimmed by the procedure |
+| function_typical | -4 to 4 % | 2.09 % | tt | met | extracted array |
+| function_corners | -10 to 10 % | 3.32 % | ss_cold | met | extracted array |
+| stability | at least 45 deg | 52.2 deg | ss_cold, input loop of mirror 0 at code 1023 | met | extracted array |
+| model_agree_255 | at most 1 % | 0.314 % | ss_cold | met | model against extracted array |
+| model_agree_1023 | at most 1 % | 0.305 % | ff_hot | met | model against extracted array |
+| inl_model (stretch) | at most 1 LSB | 0.535 LSB | tt, sample 5 | met, gates nothing | model, trimmed by the procedure |
 | logic_failures | at most 0 | 0 | Icarus | met | RTL |
 | logic_checked | at least 1024 | 4138 | Icarus | met | RTL |
 | logic_reset | at most 0 | 0 | Icarus | met | RTL |
@@ -66,9 +63,9 @@ only.
 | flow_violations | at most 0 | 0 | | met | routed decoder |
 | flow_derate | at least 5 % | 5 % | read from the timer | met | routed decoder |
 | function_wiring (own) | at most 0 misrouted | 0 | tt | met | extracted array |
-| settle_rise_one_clock (own) | at most 200 ns | 115.4 ns | ff_hot | met | extracted array |
-| settle_rise_two_clocks (own) | at most 200 ns | 118.0 ns | ff_hot | met | extracted array |
-| rise_overshoot (own) | at most 10 % | 6.11 % | ss_cold | met | extracted array |
+| settle_rise_one_clock (own) | at most 200 ns | 115.0 ns | ff_hot | met | extracted array |
+| settle_rise_two_clocks (own) | at most 200 ns | 117.2 ns | ff_hot | met | extracted array |
+| rise_overshoot (own) | at most 10 % | 6.13 % | ss_cold | met | extracted array |
 | segment_error (own, array alone) | at most 0.25 LSB | 0.192 LSB | tt, sample 4 | met | extracted array |
 
 "Extracted array" means the array from its layout and the other blocks from
@@ -79,27 +76,27 @@ LSEL columns of two mirrors swapped, boost amplifier inputs swapped, TRIM bus
 reversed at the core, and a sign slip in the MTRIM search) and the array's
 drain-on-neighbour fault each fail their row.
 
-The INL stretch row is missed by a small margin. With each mirror's MTRIM found
-by the production procedure, the model's worst INL over the ten tt samples is
-0.26 to 1.05 LSB, against 1.1 to 12.4 LSB before the mirror trim. The sample
-over 1 LSB (sample 10) is bowed within mirror 1's own range by 1.04 LSB, which
-an offset trim can't take out. `make inl` at 680d30f, before the gate filter of
-M2 most likely changed the order in which the mismatch samples are drawn, read
-0.27 to 0.87 LSB over ten samples at every corner (doc/inl.md).
+The INL stretch row is met. Each mirror's MTRIM is found by the production
+procedure, which then centres the mirrors' bows on the line through codes 0 and
+1023, and the output mirror's pre-bias and trim centre no longer bow it without
+mismatch. The sign-off run reads 0.18 to 0.54 LSB over the ten tt samples, and
+`make inl` at 3dbc6db (the same circuit and procedure) reads at most 0.54, 0.58
+and 0.51 LSB at tt, ss_cold and ff_hot over ten samples each (doc/inl.md),
+against 1.5 to 9.1 LSB untrimmed in those `make inl` runs.
 
 The rise overshoot is cut by a filter on M2's gates (4 kohm from the gate line,
 with 1.8 pF on the line itself). The worst rise from code 0 to 255 overshoots by
-4.9 % at tt, 6.1 % at ss_cold and 4.6 % at ff_hot on the LED junction's current,
+at most 6.1 % (ss_cold) on the LED junction's current,
 against 26 to 50 % without it, at the price of rises that settle 20 to 32 ns
 later (doc/failures.md, "Rise overshoot").
 
-Figures that no row locks, from the same run: the pin carries 165 to 186 uA at
-code 0 (the pre-bias, about 7 LSB), the least saturation margin in the PMOS stack
+Figures that no row locks, from the same run: the pin carries 196 to 212 uA at
+code 0 (the pre-bias, about 8 LSB), the least saturation margin in the PMOS stack
 is 0.086 V (ss_cold), the output cascode's gate headroom is 0.686 V at ss_cold,
 its substrate current at 3.6 V is 6.4 to 6.7 uA a mirror, and the pin sits at
-0.687 V at full scale at ss_cold. The trim bench finds TRIM 15 and every MTRIM
-at 63 on the transistors without mismatch at all three processes. The
-crossings of the ranges are in doc/crossings.md, from runs before the mirror
+0.688 V at full scale at ss_cold. The trim bench finds TRIM 15 at all three
+processes without mismatch, with every MTRIM at 66 at tt and 63 at ss_cold and
+ff_hot. The crossings of the ranges are in doc/crossings.md, from runs before the mirror
 trim. signoff/pending lists every open row.
 
 ## Commands

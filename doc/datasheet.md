@@ -30,7 +30,7 @@ segments and mirror 3 carries three. The binary sub-DAC lands on mirror msb/4
 boundary 63 units are traded for 64 units on the same mirror, so the DAC is
 monotonic when the units match, whatever the four mirror ratios are. Ratio
 errors bow the INL instead. Each mirror keeps a pre-bias of 2 unit currents, so
-the pin carries about 7 LSB at code 0.
+the pin carries about 8 LSB at code 0.
 
 ## Pins
 
@@ -77,7 +77,7 @@ from the sign-off run named under the electrical characteristics.
 ## Electrical characteristics
 
 The figures come from the sign-off run of `.ci/run` on a clean clone of commit
-7327358 (SIGNOFF PASS, 3934 s on 8 cores). Corners
+a141754 (SIGNOFF PASS, 2445 s on 8 cores). Corners
 are tt (1.8 V, 27 C, LED supply 3.6 V), ss_cold (ss, 1.62 V, -20 C, resistors
 and capacitors high, 3.0 V) and ff_hot (ff, 1.98 V, 85 C, low, 4.2 V). The unit
 array was simulated from its layout's extraction (capacitance only) and the
@@ -87,20 +87,20 @@ model benches. Mismatch rows use ten fixed-seed samples a corner, except INL
 
 | Parameter | Condition | Limit | Typical | Worst | At | Source |
 |---|---|---|---|---|---|---|
-| DNL, before trim | every 64-code boundary and the 31-to-32 carry | at most 0.5 LSB | 0.21 LSB | 0.24 LSB | ss_cold, sample 7 | transistors, extracted array |
-| Smallest handoff step | codes 255, 511, 767 to the next | at least 0.2 LSB | 0.81 LSB | 0.77 LSB | ss_cold, sample 8 | transistors, extracted array |
-| Full scale after trim | code 1023, LED model, TRIM and MTRIM found at 1.8 V and 27 C | 25.6 mA ± 4 % | -0.06 % | 0.35 % | ff_hot | transistors, extracted array |
+| DNL, before trim | every 64-code boundary and the 31-to-32 carry | at most 0.5 LSB | 0.22 LSB | 0.25 LSB | ss_cold, sample 7 | transistors, extracted array |
+| Smallest handoff step | codes 255, 511, 767 to the next | at least 0.2 LSB | 0.80 LSB | 0.78 LSB | ss_cold, sample 8 | transistors, extracted array |
+| Full scale after trim | code 1023, LED model, TRIM and MTRIM found at 1.8 V and 27 C | 25.6 mA ± 4 % | 0.41 % | -0.46 % | ss_cold | transistors, extracted array |
 | Full-scale shift with pin voltage | ILED from 0.7 to 3.6 V, code 1023 | at most 1 % | 0.105 % | 0.105 % | ff_hot | transistors, extracted array |
-| Settling, 0 to 255 | to 1 % of the step, from the loading edge | at most 200 ns | 112 ns | 118 ns | ff_hot | transistors, extracted array |
-| Settling, 255 to 0 | as above | at most 200 ns | 53 ns | 73 ns | ff_hot | transistors, extracted array |
-| Settling, 0 to 255 one and two clocks after a fall | as above | at most 200 ns | 109 and 112 ns | 115 and 118 ns | ff_hot | transistors, extracted array |
-| Overshoot, 0 to 255 | LED junction current over its settled level | at most 10 % (own limit) | 4.9 % | 6.1 % | ss_cold | transistors, extracted array |
+| Settling, 0 to 255 | to 1 % of the step, from the loading edge | at most 200 ns | 111 ns | 117 ns | ff_hot | transistors, extracted array |
+| Settling, 255 to 0 | as above | at most 200 ns | 52 ns | 71 ns | ff_hot | transistors, extracted array |
+| Settling, 0 to 255 one and two clocks after a fall | as above | at most 200 ns | 108 and 111 ns | 115 and 117 ns | ff_hot | transistors, extracted array |
+| Overshoot, 0 to 255 | LED junction current over its settled level | at most 10 % (own limit) | 4.8 % | 6.1 % | ss_cold | transistors, extracted array |
 | Core power | code 1023, CLK running | at most 4.5 mW at tt | 3.04 mW | | tt | transistors, extracted array |
-| Full scale, default trim | code 1023 through the decoder, LED model | ± 4 % at tt, ± 10 % at every corner | 2.26 % | 3.65 % | ss_cold | transistors, extracted array |
-| Phase margin | every loop, least and greatest current | at least 45 deg | 55.7 deg | 50.8 deg | ff_hot | transistors, extracted array |
-| Model agreement, code 255 | TRIM 16, 0 and 31 with MTRIM 64, MTRIM 0 and 127 with TRIM 16, pin at 1.5 V | at most 1 % | 0.23 % | 0.26 % | ss_cold | model against transistors |
-| Model agreement, code 1023 | as above | at most 1 % | 0.24 % | 0.26 % | ff_hot | model against transistors |
-| INL (stretch goal) | all 1024 codes, TRIM and MTRIM by the procedure | at most 1 LSB | 0.26 to 1.05 LSB | 1.05 LSB, **not met** | tt, sample 10 | model |
+| Full scale, default trim | code 1023 through the decoder, LED model | ± 4 % at tt, ± 10 % at every corner | 2.09 % | 3.32 % | ss_cold | transistors, extracted array |
+| Phase margin | every loop, least and greatest current | at least 45 deg | 57.6 deg | 52.2 deg | ss_cold | transistors, extracted array |
+| Model agreement, code 255 | TRIM 16, 0 and 31 with MTRIM 64, MTRIM 0 and 127 with TRIM 16, pin at 1.5 V | at most 1 % | 0.29 % | 0.31 % | ss_cold | model against transistors |
+| Model agreement, code 1023 | as above | at most 1 % | 0.28 % | 0.30 % | ff_hot | model against transistors |
+| INL (stretch goal) | all 1024 codes, TRIM and MTRIM by the procedure | at most 1 LSB | 0.18 to 0.54 LSB | 0.54 LSB | tt, sample 5 | model |
 | Decoder bench | every code, self-checking | 0 failures, at least 1024 codes | 0 failures, 4138 checks | | Icarus | RTL |
 | Decoder after reset | no unknown output | 0 | 0 | | Icarus | RTL |
 | Decoder setup and hold slack | routed, slow and fast corners, 5 % derate | at least 0 ns | 3.29 ns setup, 0.31 ns hold | | slow (setup), fast (hold) | OpenROAD, sky130hd |
@@ -110,23 +110,22 @@ model benches. Mismatch rows use ten fixed-seed samples a corner, except INL
 
 Without the mirror trim the four output mirrors' ratios spread by 1.3 to 1.7 %
 (one sigma) under mismatch, and a mirror whose ratio is off bends the curve
-over its 256 codes: the same ten tt samples read 1.1 to 12.4 LSB of INL before
-the mirror trim. The trim cancels M1's threshold offset at every current, so
-what is left is its quantisation and the bow along each mirror's range. In one
-tt sample mirror 1 bows by 1.04 LSB within its own range, and the INL stretch
-goal is missed there at 1.05 LSB. `make inl`, on the same circuit before the
-gate filter of M2 most likely changed the order of the mismatch draws, read
-0.27 to 0.87 LSB over ten samples at every corner. DNL and the handoff steps do
-not depend on the trim, because the sub-DAC always lands on the mirror that the
-next segment joins (doc/failures.md, doc/inl.md).
+over its 256 codes: the same ten tt samples read 1.6 to 8.2 LSB of INL before
+the mirror trim (doc/inl.md). The trim cancels M1's threshold offset, and the
+procedure then moves each MTRIM by up to three steps so that the bow that is left
+along each mirror's range is centred on the line through codes 0 and 1023. With
+the trim the sign-off run reads 0.18 to 0.54 LSB over the ten tt samples, and
+`make inl` at 3dbc6db reads at most 0.54, 0.58 and 0.51 LSB at tt, ss_cold and
+ff_hot. DNL and the handoff steps do not depend on the trim, because the sub-DAC
+always lands on the mirror that the next segment joins (doc/failures.md).
 
 The rise would overshoot by about half the step, because the input amplifier
 slews the gate line past its final level while IN comes back down. A 4 kohm
 resistor between the gate line and M2's gates, with 1.8 pF on the line itself,
 keeps that short overshoot from M2 (doc/failures.md, "Rise overshoot").
 
-Other figures from the same run: the pin carries 165 to 186 uA at code 0 (the
-four pre-biases, about 7 LSB), the least saturation margin in the PMOS stack is
+Other figures from the same run: the pin carries 196 to 212 uA at code 0 (the
+four pre-biases, about 8 LSB), the least saturation margin in the PMOS stack is
 0.086 V (ss_cold, sample 7), the output cascode's gate headroom is 0.686 V at
 ss_cold, each mirror's cascodes draw 6.4 to 6.7 uA of substrate current at 3.6 V,
 and the pin sits at 0.687 V at full scale at ss_cold.
@@ -176,13 +175,10 @@ line through codes 0 and 1023. Full scale then sits within about one TRIM step o
 
 ## Curves
 
-Each picture names its source. The settling and compliance curves are drawn by
-tools/plots.py from the transient and compliance runs of the sign-off run of
-7327358. The linearity curves come from `make inl` at 680d30f, before the gate
-filter of M2, which carries no DC current but changed the order of the mismatch
-draws, so its samples are not those of the sign-off run. The TRIM curve is
-older: `make plots` drew it at commit 0d07402, before the mirror trim, with
-every mirror at its nominal ratio. A TRIM sweep was not run again.
+Each picture names its source. tools/plots.py drew them from the transient and
+compliance runs of the sign-off run of a141754, the tt samples of `make inl` at
+3dbc6db (the same circuit and procedure, and the same samples as the sign-off
+run's model bench at tt) and `tools/trim.py --sweep` at 3dbc6db.
 
 INL over all codes before and after the mirror trim, and DNL after it, from the
 real-number model with ten mismatch samples at tt, TRIM and MTRIM found by the

@@ -690,8 +690,13 @@ signoff/pending.
   samples, within one TRIM step. Without mismatch the trim bench at ss_cold
   (`signoff sim signoff/bretrim.toml trim --corner ss_cold` at 22ff1db) kept its
   chord codes (MTRIM 63 for all four) and read full scale -0.25 % off.
-- The planted sign slip in the mirror search now stops the procedure: the span
-  falls with the code near MTRIM 127, so the trim bench prints no full scale.
+- The first cut stopped the procedure with an error where a mirror's span fell
+  with the code. Under the planted sign slip in the mirror search every MTRIM
+  went to 127 and the trim bench printed no full scale, and the sign-off run of
+  fd949f0 did not count that as the fault caught, because fs_trimmed had no
+  value rather than a failing one. The procedure now keeps the codes of the
+  searches where a span does not rise (be115ff), and the sign-off run of a141754
+  caught the fault on fs_trimmed.
 
 With the pre-bias of two units and the trim's centre at code 64 (see "Output
 mirror bow without mismatch"), `make inl` at 3dbc6db reads 0.18 to 0.54 LSB at
@@ -754,36 +759,39 @@ step, two or three MTRIM steps that the offset trim turns into a bow.
 ## Bench run times
 
 Span of each run's files in the sign-off run of `.ci/run` on a clean clone of
-commit 7327358 (2026-12-24, 8 cores, 23 GiB, sign-off's eight simulations at
-once, one thread each, and one other single-thread simulation on the machine
-for most of the rows), with the array extracted. For dnl and the model the time
-is the slowest of the samples.
+commit a141754 (2026-12-24, 8 cores, 23 GiB, sign-off's eight simulations at
+once, one thread each), with the array extracted. For dnl and the model's
+samples the time is the slowest sample, and the start is when sign-off began
+the first run of that bench, in seconds from the start of the rows.
 
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| dnl (10 samples a corner) | 224 s | 197 s | 204 s |
-| compliance | 142 s | 205 s | 127 s |
-| transient | 1065 s | 1118 s | 1030 s |
-| stability (one job) | 586 s | 640 s | 575 s |
-| trim (whole procedure, held) | 498 s | 600 s | 586 s |
-| model, without mismatch | 232 s | 304 s | 243 s |
-| model (10 samples at tt) | 106 s | not run | not run |
-| wiring | 898 s | not run | not run |
-| flow (no corner) | 136 s | | |
+| Bench | Starts | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| dnl (10 samples a corner) | 0 | 103 s | 116 s | 109 s |
+| trim (whole procedure, held) | 306 | 306 s | 396 s | 368 s |
+| compliance | 394 | 93 s | 107 s | 78 s |
+| transient | 401 | 652 s | 708 s | 683 s |
+| stability (one job) | 487 | 137 s | 144 s | 143 s |
+| model, without mismatch | 624 | 139 s | 215 s | 163 s |
+| model (10 samples at tt) | 754 | 79 s | not run | not run |
+| flow (no corner) | 897 | 102 s | | |
+| wiring (three parts) | 935 | 386 s | not run | not run |
 
-The rows took 2674 s and the five planted faults 1111 s, and the whole of
-`.ci/run` 3934 s, against 4049 s for the run of 0ecfe54 and 1487 s for b12d103
-on the developers' machine. The budget of 1800 s is missed. Most of the gap is
-the machine: the dnl samples, whose circuit gained only the MTRIM DACs and the
-gate filter, took 150 to 224 s here in the two runs against 56 to 64 s there, and
-wiring 898 to 1078 s against 441 s, about the 2.3 to 2.6 times that the plan
-gives for another 8-core machine, or more. Scaled by that factor the run would
-take about 1510 to 1710 s there, which we could not measure. The transient is the
-one bench that grew beyond the machine's factor (1030 to 1164 s in the two runs
-against 338 to 350 s), and with the wiring bench, which sign-off starts last,
-it sets the critical path of the rows. A sample of the model bench takes 73 to
-99 CPU s at tt, over its budget of 60 s, and the trim bench 498 to 600 s, over
-its 300 s.
+The rows took 1324 s, the five planted faults 1042 s and the whole of `.ci/run`
+2445 s, against 2571 s for the run of fd949f0 on the same machine, where the
+wiring bench ran as one simulation for 771 s, and 3934 s for the run of 7327358
+on another machine of 8 cores. The budget of 1800 s is missed.
+
+- Sign-off starts the benches in the order of their rows, so the wiring bench,
+  whose row is an own row, starts last. Run as three parts side by side it
+  now ends with the transients (`signoff sim signoff/bretrim.toml wiring
+  --corner tt` at 3bf7fcf took 284 s and 800 CPU s alone, against 538 s as one
+  simulation at 9b4fe70).
+- The fault phase is now set by the planted sign slip in the MTRIM search. With
+  every MTRIM at 127 a trial's hold takes longer to settle, and the trim bench
+  took 294, 715 and 743 s at tt, ss_cold and ff_hot, the last one started only
+  after the first had finished.
+- The transient runs 652 to 708 s under the load of the rows, against 358 s
+  alone at tt (9b4fe70), and is the longest run of the rows.
 
 ## Trim resistor on M2's side of the gate line
 
