@@ -51,10 +51,10 @@ XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + LSEL4_0 LSEL4_1 LSEL4_2 LSEL4_3 LSEL4_4 LSEL5_0 LSEL5_1 LSEL5_2 LSEL5_3 LSEL5_4
 + ILED bretrim_core
 
+.csparam rail={vdd}
+
 .control
 set numdgt=10
-op
-let rail = v(vdd)
 set supply = "$&rail"
 
 * CODE 1023
@@ -66,17 +66,39 @@ foreach i 0 1 2 3 4 5
   alter vlsel{$i}_3 dc = $supply
 end
 
+* SAVED VECTORS
+* The cascode gates are read at the end of the first hold (0.7 V) and mirror 0's
+* cascode substrate current at the end of the last (3.6 V), so that no cold
+* operating point follows the sweep.
+save vpin#branch iled
+foreach k 0 1 2 3
+  save xdut.xom{$k}.cascgate
+end
+foreach n 01 02 03 04 05 06 07 08 09 10
+  save @m.xdut.xom0.xmc2_{$n}.msky130_fd_pr__nfet_05v0_nvt[isub]
+end
+
 * PIN SWEEP
 * A .dc starts every point cold under the HSPICE-compatible mode that sign-off
 * selects, so the pin is stepped in time instead, from 0.7 V to 3.6 V by 50 mV
 * every 2 ms, each step starting from the one before. The run is sampled every
 * 1 ms: the even samples end a hold, the odd ones are halfway through it. The
 * figure is left out when a hold still moves by 0.001 % of full scale, so an
-* unsettled sweep fails the row.
+* unsettled sweep fails the row. Only the ends of the holds are read, so trtol=100
+* lets the step grow as fast as the solver allows.
+option trtol=100
 tran 1m 118m 0 1m
 let pin = -i(vpin)
 let pin_voltage = v(iled)
-linearize pin pin_voltage
+let cascode0 = v(xdut.xom0.cascgate)
+let cascode1 = v(xdut.xom1.cascgate)
+let cascode2 = v(xdut.xom2.cascgate)
+let cascode3 = v(xdut.xom3.cascgate)
+let substrate = 0
+foreach n 01 02 03 04 05 06 07 08 09 10
+  let substrate = substrate + abs(@m.xdut.xom0.xmc2_{$n}.msky130_fd_pr__nfet_05v0_nvt[isub])
+end
+linearize pin pin_voltage cascode0 cascode1 cascode2 cascode3 substrate
 wrdata compliance_sweep.txt pin_voltage pin
 let fs_max = vecmax(pin)
 let fs_min = vecmin(pin)
@@ -95,27 +117,29 @@ else
 end
 
 * CASCODE GATE HEADROOM AT 0.7 V
-alter vpin dc = 0.7
-op
-let headroom = $supply - v(xdut.xom0.cascgate)
-foreach k 1 2 3
-  let other = $supply - v(xdut.xom{$k}.cascgate)
-  if other lt headroom
-    let headroom = other
+let lowest = pin_voltage[2]
+if abs(lowest - 0.7) lt 1e-6
+  let headroom = $supply - cascode0[2]
+  foreach k 1 2 3
+    let other = $supply - cascode{$k}[2]
+    if other lt headroom
+      let headroom = other
+    end
   end
+  let mc2_gate_headroom_v = headroom
+  print mc2_gate_headroom_v
+else
+  echo "compliance: the first hold ends at $&lowest V, not 0.7 V"
 end
-let mc2_gate_headroom_v = headroom
-print mc2_gate_headroom_v
 
 * CASCODE SUBSTRATE CURRENT AT 3.6 V
 * Impact ionisation in mirror 0's cascodes, from BSIM4's isub.
-alter vpin dc = 3.6
-op
-let substrate = 0
-foreach n 01 02 03 04 05 06 07 08 09 10
-  let substrate = substrate + abs(@m.xdut.xom0.xmc2_{$n}.msky130_fd_pr__nfet_05v0_nvt[isub])
+let highest = pin_voltage[118]
+if abs(highest - 3.6) lt 1e-6
+  let mc2_isub_ua = substrate[118]*1e6
+  print mc2_isub_ua
+else
+  echo "compliance: the last hold ends at $&highest V, not 3.6 V"
 end
-let mc2_isub_ua = substrate*1e6
-print mc2_isub_ua
 .endc
 .end

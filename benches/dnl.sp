@@ -8,7 +8,10 @@ dnl: static linearity of the core at the mapping's boundary codes
 * The codes are swept as one transient, each from the state of the one before; see
 * the sweep below. Gear integration damps the slow modes during the long holds
 * where the trapezoidal rule rings, and KLU halves the time of the first point.
-.option method=gear klu
+* Only a hold's settled end is read, so trtol=100 lets the step grow as fast as
+* the solver allows and the path between codes is coarse; it halves the time
+* points and moved no current by more than 1e-7 LSB at tt.
+.option method=gear klu trtol=100
 
 * SUPPLIES AND REFERENCE
 VDD VDD 0 {vdd}

@@ -100,6 +100,11 @@ def mirror_trim_levels(code, vdd):
 # because every op or .dc point starts cold under sign-off's HSPICE-compatible mode
 # and the whole core falls back to source stepping at ss_cold.
 
+# Only the settled end and middle of each hold are read, and the held check fails a
+# hold that still moves, so trtol=100 lets the step grow as fast as the solver allows.
+SOLVER = ".option method=gear klu trtol=100"
+
+
 def tran_line(holds):
     return f"tran {HOLD / 2:g} {holds * HOLD:g} 0 {HOLD / 2:g}"
 
@@ -143,7 +148,7 @@ def block_deck(header, netlist, vdd, temp):
     transients and nothing is parsed again."""
     trim_vdd, trim_temp = TRIM_POINT
     lines = ["* bretrim model bench, block tables", f'.include "{header}"', f".temp {temp:g}", f'.include "{netlist}"',
-             ".option method=gear klu", *supply_lines(trim_vdd)]
+             SOLVER, *supply_lines(trim_vdd)]
     lines += [line for bit in TRIM_BITS for line in static_level(f"T{bit}", TRIM_REF >> bit & 1, f"TRIM{bit}")]
     for bit in mapping.MIRROR_TRIM_BITS:
         lines.append(f"VM{bit} NM{bit} 0 0")
@@ -187,7 +192,7 @@ def core_deck(header, netlist, vdd, temp):
     controls = mapping.controls(0)
     pins = " ".join(["VDD 0 IREF", *(f"TRIM{bit}" for bit in TRIM_BITS), *mapping.mirror_trim_pins(), *controls, "ILED"])
     lines = ["* bretrim model bench, whole core", f'.include "{header}"', f".temp {temp:g}", f'.include "{ROOT}/spice/bretrim.sp"',
-             f'.include "{netlist}"', ".option method=gear klu", *supply_lines(vdd),
+             f'.include "{netlist}"', SOLVER, *supply_lines(vdd),
              *trim_lines([trim_code for trim_code, _ in settings], vdd), *control_lines(codes, vdd),
              *mirror_trim_lines([mtrim for _, mtrim in settings], vdd), f"VPIN ILED 0 {VREF}", f"XDUT {pins} bretrim_core"]
     lines += run_lines(len(CORE_POINTS), "core.txt", core_vectors())
