@@ -3,7 +3,7 @@ import pytest
 from tools import mapping, wiring
 
 
-def planned_waves(units=mapping.units, step=5e-9, codes=wiring.CODES):
+def planned_waves(units=mapping.units, step=1e-9, codes=wiring.CODES):
     """Ideal node currents: each code's planned units plus the bias legs, from its load edge on."""
     stop = wiring.load_edge(len(codes))
     time = [n * step for n in range(int(stop / step) + 1)]
@@ -80,8 +80,34 @@ def test_parts_cover_every_code_once_in_order():
 def test_part_deck_stops_after_its_own_codes():
     codes = wiring.part_codes(2)
     text = wiring.deck("h.spice", "c.spice", 1.8, 3.6, codes, "wiring_wave_2.txt")
-    assert f"tran 0.5n {wiring.load_edge(len(codes)):.4g} 0 2n" in text
+    assert f"tran 0.5n {wiring.load_edge(len(codes)):.4g} 0 10n" in text
     assert "wrdata wiring_wave_2.txt" in text
+    assert text.index(".option klu") < text.index(".control")
+
+
+def test_window_mean_weights_by_time():
+    time = [0, 1, 2, 2.5, 2.75, 3, 4]
+    value = [2 * t for t in time]
+    assert wiring.window_mean(time, value, 1, 3) == pytest.approx(4)
+    assert wiring.window_mean(time, value, 0.5, 3.5) == pytest.approx(4)
+    assert wiring.window_mean(time, [0, 0, 0, 0, 0, 1, 1], 2, 4) == pytest.approx(0.5625)
+
+
+def test_window_mean_of_a_step_in_both_orders():
+    time = [0, 10, 10.001, 40]
+    assert wiring.window_mean(time, [1, 1, 3, 3], 0, 40) == pytest.approx(2.5, abs=1e-3)
+    assert wiring.window_mean(time, [3, 3, 1, 1], 0, 40) == pytest.approx(1.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(-1, 2), (1, 5), (2, 2)])
+def test_window_outside_the_waves_fails(start, stop):
+    with pytest.raises(wiring.WiringError):
+        wiring.window_mean([0, 1, 2, 4], [0, 1, 2, 3], start, stop)
+
+
+def test_waves_going_back_in_time_fail():
+    with pytest.raises(wiring.WiringError):
+        wiring.read_waves("0 1 0 2\n2 1 2 2\n1 1 1 2\n", 2)
 
 
 MEMINFO = "MemTotal:       24000000 kB\nMemFree:         1000000 kB\nMemAvailable:    5000000 kB\n"
@@ -110,9 +136,28 @@ def test_parts_run_one_after_another_without_memory():
             running[0] -= 1
         return part
 
-    assert wiring.run_parts(run_part, memory=lambda: 0) == list(range(wiring.PARTS))
+    assert wiring.run_parts(run_part, memory=lambda: 0, cores=lambda: 8) == list(range(wiring.PARTS))
     assert most[0] == 1
-    assert wiring.run_parts(run_part, memory=lambda: 1e12) == list(range(wiring.PARTS))
+    assert wiring.run_parts(run_part, memory=lambda: 1e12, cores=lambda: 8) == list(range(wiring.PARTS))
+    assert most[0] == wiring.PARTS
+
+
+@pytest.mark.parametrize("cores", [1, 2])
+def test_parts_run_no_wider_than_the_cores(cores):
+    import threading
+    running, most, lock = [0], [0], threading.Lock()
+
+    def run_part(part):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        threading.Event().wait(0.05)
+        with lock:
+            running[0] -= 1
+        return part
+
+    assert wiring.run_parts(run_part, memory=lambda: 1e12, cores=lambda: cores) == list(range(wiring.PARTS))
+    assert most[0] == cores
 
 
 def test_a_failed_part_fails_the_bench():

@@ -7,9 +7,10 @@ every segment (64k and 64k + 63). Each code is held for two clocks; the last 50 
 of the second give the currents of the four mirror input devices and the four dump
 sinks, which are compared with the mapping's units plus each node's 2 uA bias leg.
 The codes run in three simulations, each from reset, side by side where the
-machine's memory has room.
+machine's cores and memory have room.
 """
 
+import bisect
 import os
 import sys
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -27,6 +28,7 @@ BIAS_UNITS = {"IN": 2, "D": 8}  # pre-bias leg of each mirror, keep-alive leg of
 UNIT = 1e-6  # A, IREF / 16 at the default trim
 TOLERANCE_UNITS, TOLERANCE_SHARE = 0.5, 0.03
 WINDOW = 50e-9
+MAX_STEP = 10e-9  # s, the read is a time-weighted mean, so the step size hardly moves it
 PARTS = 3
 PART_MEMORY = 3.5e9  # bytes, about 2.5 GB a run of the whole macro and a margin
 
@@ -81,7 +83,7 @@ def deck(header, netlist, vdd, vled, codes=CODES, waves="wiring_wave.txt"):
         lines += [f"VC{bit} NC{bit} 0 {wave}", f"RC{bit} NC{bit} CODE{bit} 100"]
     lines += ["XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 " + " ".join(mapping.mirror_trim_pins()) + " CLK RST_N " + " ".join(f"CODE{bit}" for bit in range(10)) + " ILED bretrim",
               ".save " + " ".join(PROBES.values()),
-              ".control", f"tran 0.5n {stop:.4g} 0 2n", f"wrdata {waves} " + " ".join(PROBES.values()), ".endc", ".end"]
+              ".option klu", ".control", f"tran 0.5n {stop:.4g} 0 {MAX_STEP * 1e9:g}n", f"wrdata {waves} " + " ".join(PROBES.values()), "rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -96,6 +98,8 @@ def read_waves(text, columns):
             raise WiringError(f"wave line {number} is not numbers") from None
         if len(words) != 2 * columns:
             raise WiringError(f"wave line {number} has {len(words)} numbers, not {2 * columns}")
+        if rows and words[0] < rows[-1][0]:
+            raise WiringError(f"wave line {number} goes back in time")
         rows.append([words[0], *words[1::2]])
     if len(rows) < 2:
         raise WiringError("no waves")
@@ -107,10 +111,20 @@ def bias_units(node):
 
 
 def window_mean(time, value, start, stop):
-    picked = [v for t, v in zip(time, value) if start <= t <= stop]
-    if not picked:
-        raise WiringError(f"no samples between {start:g} and {stop:g} s")
-    return sum(picked) / len(picked)
+    """Mean of the wave from start to stop, linear between its samples."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WiringError(f"the waves do not cover {start:g} to {stop:g} s")
+    area = 0.0
+    first = max(bisect.bisect_right(time, start) - 1, 0)
+    for index in range(first, len(time) - 1):
+        before, after = time[index], time[index + 1]
+        if before >= stop:
+            break
+        low, high = max(before, start), min(after, stop)
+        if high > low:
+            slope = (value[index + 1] - value[index]) / (after - before)
+            area += (value[index] + slope * ((low + high) / 2 - before)) * (high - low)
+    return area / (stop - start)
 
 
 def check(waves, codes=CODES):
@@ -141,13 +155,13 @@ def available_memory(meminfo):
     raise WiringError("no MemAvailable line in /proc/meminfo")
 
 
-def run_parts(run_part, memory=lambda: available_memory(Path("/proc/meminfo").read_text())):
-    """run_part(part) for every part; a part starts beside the others only where memory has room."""
+def run_parts(run_part, memory=lambda: available_memory(Path("/proc/meminfo").read_text()), cores=lambda: len(os.sched_getaffinity(0))):
+    """run_part(part) for every part; a part starts beside the others only where a core is free and memory has room."""
     with ThreadPoolExecutor(PARTS) as pool:
         started = []
         for part in range(PARTS):
             busy = {future for future in started if not future.done()}
-            while busy and memory() < PART_MEMORY:
+            while busy and (len(busy) >= cores() or memory() < PART_MEMORY):
                 _, busy = wait(busy, return_when=FIRST_COMPLETED)
             started.append(pool.submit(run_part, part))
         return [future.result() for future in started]
