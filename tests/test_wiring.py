@@ -82,7 +82,7 @@ def test_part_deck_stops_after_its_own_codes():
     text = wiring.deck("h.spice", "c.spice", 1.8, 3.6, codes, "wiring_wave_2.txt")
     assert f"tran 0.5n {wiring.load_edge(len(codes)):.4g} 0 10n" in text
     assert "wrdata wiring_wave_2.txt" in text
-    assert text.index(".option klu") < text.index(".control")
+    assert text.index(".option klu chgtol=1e-15") < text.index(".control")
 
 
 def test_window_mean_weights_by_time():

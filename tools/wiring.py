@@ -29,6 +29,9 @@ UNIT = 1e-6  # A, IREF / 16 at the default trim
 TOLERANCE_UNITS, TOLERANCE_SHARE = 0.5, 0.03
 WINDOW = 50e-9
 MAX_STEP = 10e-9  # s, the read is a time-weighted mean, so the step size hardly moves it
+# With the default chgtol of 1e-14 C and 10 ns steps, the step across a falling clock
+# edge during code 511 flipped LSEL flops and took 18 units off IN1. 1e-15 holds them.
+OPTIONS = "klu chgtol=1e-15"
 PARTS = 3
 PART_MEMORY = 3.5e9  # bytes, about 2.5 GB a run of the whole macro and a margin
 
@@ -83,7 +86,7 @@ def deck(header, netlist, vdd, vled, codes=CODES, waves="wiring_wave.txt"):
         lines += [f"VC{bit} NC{bit} 0 {wave}", f"RC{bit} NC{bit} CODE{bit} 100"]
     lines += ["XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 " + " ".join(mapping.mirror_trim_pins()) + " CLK RST_N " + " ".join(f"CODE{bit}" for bit in range(10)) + " ILED bretrim",
               ".save " + " ".join(PROBES.values()),
-              ".option klu", ".control", f"tran 0.5n {stop:.4g} 0 {MAX_STEP * 1e9:g}n", f"wrdata {waves} " + " ".join(PROBES.values()), "rusage", ".endc", ".end"]
+              f".option {OPTIONS}", ".control", f"tran 0.5n {stop:.4g} 0 {MAX_STEP * 1e9:g}n", f"wrdata {waves} " + " ".join(PROBES.values()), "rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
