@@ -23,6 +23,20 @@ def test_planned_wiring_passes():
     assert worst == pytest.approx(0, abs=1e-6)
 
 
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_worst_miss_is_the_larger_in_either_order(first, second):
+    def off(code):
+        found = mapping.units(code)
+        if code == 1:
+            found["IN0"] += first
+        if code == 2:
+            found["D1"] -= second
+        return found
+    misrouted, _, worst = wiring.check(planned_waves(off))
+    assert misrouted == 0
+    assert worst == pytest.approx(0.3, abs=1e-6)
+
+
 def test_reversed_lsb_bits_are_caught():
     def reversed_bits(code):
         lsb = code & 63
@@ -66,6 +80,12 @@ def test_garbled_waves_fail():
         wiring.read_waves("0 1 0 x\n", 2)
 
 
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
+def test_waves_that_are_not_finite_fail(word):
+    with pytest.raises(wiring.WiringError):
+        wiring.read_waves(f"0 1 0 2\n1 {word} 1 2\n", 2)
+
+
 def test_empty_waves_fail():
     with pytest.raises(wiring.WiringError):
         wiring.read_waves("", 8)
@@ -93,13 +113,18 @@ def test_window_mean_weights_by_time():
     assert wiring.window_mean(time, [0, 0, 0, 0, 0, 1, 1], 2, 4) == pytest.approx(0.5625)
 
 
+def test_window_inside_one_sample_interval():
+    assert wiring.window_mean([0, 4, 8], [0, 4, 0], 1, 2) == pytest.approx(1.5)
+    assert wiring.window_mean([0, 4, 8], [0, 4, 0], 5, 7) == pytest.approx(2)
+
+
 def test_window_mean_of_a_step_in_both_orders():
     time = [0, 10, 10.001, 40]
     assert wiring.window_mean(time, [1, 1, 3, 3], 0, 40) == pytest.approx(2.5, abs=1e-3)
     assert wiring.window_mean(time, [3, 3, 1, 1], 0, 40) == pytest.approx(1.5, abs=1e-3)
 
 
-@pytest.mark.parametrize("start, stop", [(-1, 2), (1, 5), (2, 2)])
+@pytest.mark.parametrize("start, stop", [(-1, 2), (1, 5), (2, 2), (3, 1)])
 def test_window_outside_the_waves_fails(start, stop):
     with pytest.raises(wiring.WiringError):
         wiring.window_mean([0, 1, 2, 4], [0, 1, 2, 3], start, stop)

@@ -11,6 +11,7 @@ machine's cores and memory have room.
 """
 
 import bisect
+import math
 import os
 import sys
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -99,6 +100,8 @@ def read_waves(text, columns):
             words = [float(word) for word in line.split()]
         except ValueError:
             raise WiringError(f"wave line {number} is not numbers") from None
+        if not all(map(math.isfinite, words)):
+            raise WiringError(f"wave line {number} holds a value that is not finite")
         if len(words) != 2 * columns:
             raise WiringError(f"wave line {number} has {len(words)} numbers, not {2 * columns}")
         if rows and words[0] < rows[-1][0]:
