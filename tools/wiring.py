@@ -29,9 +29,10 @@ BIAS_UNITS = {"IN": 2, "D": 8}  # pre-bias leg of each mirror, keep-alive leg of
 UNIT = 1e-6  # A, IREF / 16 at the default trim
 TOLERANCE_UNITS, TOLERANCE_SHARE = 0.5, 0.03
 WINDOW = 50e-9
-MAX_STEP = 10e-9  # s, the read is a time-weighted mean, so the step size hardly moves it
-# With the default chgtol of 1e-14 C and 10 ns steps, the step across a falling clock
-# edge during code 511 flipped LSEL flops and took 18 units off IN1. 1e-15 holds them.
+MAX_STEP = 10e-9  # s, a 2 ns limit moved no read by more than 0.08 units
+# With the default chgtol of 1e-14 C and 10 ns steps, the falling clock edge in the
+# second clock of code 511 flipped the LSEL4_1 flop, and IN1 read 13 units under plan.
+# 1e-15 holds it.
 OPTIONS = "klu chgtol=1e-15"
 PARTS = 3
 PART_MEMORY = 3.5e9  # bytes, about 2.5 GB a run of the whole macro and a margin
