@@ -32,7 +32,7 @@ WINDOW = 50e-9
 MAX_STEP = 10e-9  # s, a 2 ns limit moved no read by more than 0.08 units
 # With the default chgtol of 1e-14 C and 10 ns steps, the falling clock edge in the
 # second clock of code 511 flipped the LSEL4_1 flop, and IN1 read 13 units under plan.
-# 1e-15 holds it.
+# 1e-15 holds it, and 1e-16 moved no read by more than 0.02 units.
 OPTIONS = "klu chgtol=1e-15"
 PARTS = 3
 PART_MEMORY = 3.5e9  # bytes, about 2.5 GB a run of the whole macro and a margin
