@@ -275,10 +275,43 @@ def test_held_reads_both_codes_of_a_trial_from_one_hold(tmp_path):
         held.close()
     heard = (tmp_path / "heard.txt").read_text().splitlines()
     runs = [line.split()[0] for line in heard if line.startswith(("tran", "resume"))]
-    assert runs == ["tran"] + ["resume"] * 7  # two stops a hold, four holds
+    assert runs == ["tran"] + ["resume"] * 10  # two stops a hold, four holds, and a stop past the edge of each change
     assert "alter vmtrim0_6 dc = 0" in heard and "alter vmtrim0_2 dc = 1.8" in heard and "alter vseg8_high dc = 1.8" in heard
     deck = (tmp_path / "held.sp").read_text()
     assert "VSEG15_HIGH NSEG15_HIGH 0 1.8" in deck and "VSEG12_LOW NSEG12_LOW 0 1.8" in deck
+
+
+def test_held_caps_the_first_step_after_each_change(tmp_path):
+    held = fake_held(tmp_path, GOOD)
+    try:
+        held.read(16, (64,) * 4, 1023)
+        held.read(16, (64,) * 4, 0)
+        held.read(16, (60, 64, 64, 64), 256)
+    finally:
+        held.close()
+    heard = (tmp_path / "heard.txt").read_text().splitlines()
+    stops = [float(line.split()[-1]) for line in heard if line.startswith("stop when time >")]
+    changes = [index for index, line in enumerate(heard) if line.startswith("alter")]
+    assert len(stops) == 2 + 3 + 3
+    # the fake lands 1 us past every stop
+    assert stops[:2] == pytest.approx([trim.HOLD / 2, trim.HOLD])
+    for hold, begin in ((1, stops[1] + 1e-6), (2, stops[4] + 1e-6)):
+        edge, middle, end = stops[3 * hold - 1:3 * hold + 2]
+        assert edge == pytest.approx(begin + trim.EDGE, abs=1e-12)
+        assert middle == pytest.approx(begin + trim.HOLD / 2) and end == pytest.approx(begin + trim.HOLD)
+    first_stop_after = [next(line for line in heard[index:] if line.startswith("stop")) for index in changes]
+    assert all(float(line.split()[-1]) in stops[2::3] for line in first_stop_after)
+    assert 0 < trim.EDGE < trim.HOLD / 1000
+
+
+def test_held_fails_when_the_edge_is_not_passed(tmp_path):
+    held = fake_held(tmp_path, "current_high = 2.56e-02\ncurrent_low = 2.0e-04\nhold_time = 2.01e-4")
+    try:
+        held.read(16, (64,) * 4, 1023)
+        with pytest.raises(trim.TrimError, match="not past"):
+            held.read(16, (64,) * 4, 0)
+    finally:
+        held.close()
 
 
 @pytest.mark.parametrize("mode", [

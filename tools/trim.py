@@ -169,7 +169,7 @@ def deck(trim, vdd, header, netlist, temp=None, vled=None, mtrims=(MIRROR_MIDDLE
     lines = [f"* bretrim trim step, TRIM = {trim}, MTRIM = {' '.join(map(str, mtrims))}", f'.include "{header}"']
     if temp is not None:
         lines.append(f".temp {temp}")
-    lines += [f'.include "{ROOT}/spice/bretrim.sp"', f'.include "{netlist}"',
+    lines += [f'.include "{ROOT}/spice/bretrim.sp"', f'.include "{netlist}"', ".option klu",
               f"VDD VDD 0 {vdd}", "IREF IREF 0 16u", "RREF IREF 0 20meg"]
     for bit in range(BITS):
         lines += [f"VT{bit} NT{bit} 0 {vdd if trim >> bit & 1 else 0}", f"RT{bit} NT{bit} TRIM{bit} 1k"]
@@ -203,6 +203,7 @@ def deck(trim, vdd, header, netlist, temp=None, vled=None, mtrims=(MIRROR_MIDDLE
 
 HOLD = 200e-6  # s
 STEP = HOLD / 4  # s, longest time step
+EDGE = 10e-9  # s, first step after a change
 MOST_HOLDS = 200
 OPTIONS = "klu trtol=100"  # only a hold's settled end is read, so the path to it may be coarse
 SETTLED = 1e-4  # share of a reading that it may still move over the second half of its hold
@@ -328,6 +329,16 @@ class Held:
         currents, self.time = parse_reading(text, until, self.folder / "held.log")
         return currents
 
+    def run_past_edge(self):
+        """Run on just past EDGE after a change, reading only the time reached."""
+        until = self.time + EDGE
+        text = self.command("delete all", f"stop when time > {until:.9g}", "resume", "let hold_time = time[length(time) - 1]",
+                            "print hold_time")
+        reached = ngspice.printed(text, "hold_time", self.folder / "held.log")
+        if not reached > until:
+            raise TrimError(f"the transient stopped at {reached:g} s in {self.folder / 'held.log'}, not past {until:g} s")
+        self.time = reached
+
     # HOLDS
 
     def hold(self, trim, mtrims, codes):
@@ -337,10 +348,14 @@ class Held:
         wanted = levels(trim, mtrims, codes, self.vdd)
         if self.process is None:
             self.start(trim, mtrims, codes)
-        else:
-            self.command(*alterations(levels(*self.settings, self.codes, self.vdd), wanted))
-        self.settings, self.codes = (trim, tuple(mtrims)), dict(codes)
         begin, started = self.time, time.monotonic()
+        if len(self.holds):
+            self.command(*alterations(levels(*self.settings, self.codes, self.vdd), wanted))
+            # A stop EDGE after the change caps the first step at EDGE. Without it the
+            # step that the last hold ended on is tried first, and Newton spends some
+            # 400 iterations on it and its cuts before a step of a few ns is taken.
+            self.run_past_edge()
+        self.settings, self.codes = (trim, tuple(mtrims)), dict(codes)
         middle = self.run_to(begin + HOLD / 2)
         end = self.run_to(begin + HOLD)
         number = len(self.holds) + 1
