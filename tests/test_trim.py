@@ -301,7 +301,7 @@ def test_held_caps_the_first_step_after_each_change(tmp_path):
         assert middle == pytest.approx(begin + trim.HOLD / 2) and end == pytest.approx(begin + trim.HOLD)
     first_stop_after = [next(line for line in heard[index:] if line.startswith("stop")) for index in changes]
     assert all(float(line.split()[-1]) in stops[2::3] for line in first_stop_after)
-    assert 0 < trim.EDGE < trim.HOLD / 1000
+    assert 5e-5 * trim.STEP * 2 < trim.EDGE < trim.HOLD / 1000
 
 
 def test_held_fails_when_the_edge_is_not_passed(tmp_path):
@@ -357,6 +357,16 @@ def test_held_keeps_the_testers_steps_and_codes():
     assert trim.procedure(held.read) == direct
     assert len(held.holds) <= 6 + 1 + 4 * 8 + len(trim.BOW_CODES)
     assert len(held.holds) <= len(direct[2]) // 2 + 6
+
+
+def test_hold_lines_give_each_hold_and_its_larger_move():
+    holds = [(16, (64,) * 4, {"HIGH": 1023, "LOW": 768}, {"HIGH": 25e-3, "LOW": 19e-3}, {"HIGH": 25e-3, "LOW": 19e-3}, 37.25),
+             (15, (66, 64, 1, 127), {"HIGH": 256, "LOW": 0}, {"HIGH": 6.0006e-3, "LOW": 2e-4}, {"HIGH": 6e-3, "LOW": 2.00002e-4}, 1.5)]
+    lines = trim.hold_lines(holds)
+    assert lines[0] == "hold   1: TRIM 16, MTRIM  64  64  64  64, HIGH 1023, LOW  768,   37.2 s, moved 0.0e+00"
+    assert lines[1] == "hold   2: TRIM 15, MTRIM  66  64   1 127, HIGH  256, LOW    0,    1.5 s, moved 1.0e-04"
+    holds[1] = holds[1][:3] + ({"HIGH": 6.0006e-3, "LOW": 2.002e-4}, {"HIGH": 6e-3, "LOW": 2e-4}, 1.5)
+    assert trim.hold_lines(holds)[1].endswith("moved 1.0e-03")
 
 
 # PRINTED STEPS

@@ -354,6 +354,8 @@ class Held:
             # A stop EDGE after the change caps the first step at EDGE. Without it the
             # step that the last hold ended on is tried first, and Newton spends some
             # 400 iterations on it and its cuts before a step of a few ns is taken.
+            # A stop 1 ns after the change did not cap the step, so EDGE stays well
+            # above ngspice's least breakpoint spacing of 5e-5 STEP.
             self.run_past_edge()
         self.settings, self.codes = (trim, tuple(mtrims)), dict(codes)
         middle = self.run_to(begin + HOLD / 2)
@@ -455,6 +457,16 @@ def step_lines(steps, target=TARGET):
     return lines
 
 
+def hold_lines(holds):
+    """One line a hold: its settings, its seconds and the larger of the two copies' moves over its second half."""
+    lines = []
+    for number, (trim, mtrims, codes, middle, end, seconds) in enumerate(holds, 1):
+        moved = max(abs(end[copy] - middle[copy]) / max(abs(end[copy]), 1e-9) for copy in COPIES)
+        lines.append(f"hold {number:3d}: TRIM {trim:2d}, MTRIM {' '.join(f'{mtrim:3d}' for mtrim in mtrims)}, "
+                     f"HIGH {codes['HIGH']:4d}, LOW {codes['LOW']:4d}, {seconds:6.1f} s, moved {moved:.1e}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--process", default="tt", help="process corner when run outside sign-off")
@@ -488,6 +500,7 @@ def main(argv=None):
             trimmed = held.read(code, mtrims, FULL_CODE)
         finally:
             held.close()
+            (folder / "holds.txt").write_text("".join(line + "\n" for line in hold_lines(held.holds)))
         full = run(deck(code, vdd, header, netlist, temp=temp, vled=vled, mtrims=mtrims), folder, "corner")
         lines = step_lines(steps)
     except TrimError as error:
