@@ -262,30 +262,83 @@ def test_held_reads_both_codes_of_a_trial_from_one_hold(tmp_path):
     held = fake_held(tmp_path, GOOD)
     try:
         assert held.read(16, (64,) * 4, 1023) == pytest.approx(25.6e-3)
-        assert held.read(16, (64,) * 4, 768) == pytest.approx(0.2e-3)
-        assert len(held.holds) == 1
-        held.read(16, (64,) * 4, 0)
-        assert held.codes == {"HIGH": 1023, "LOW": 0} and len(held.holds) == 2
+        assert held.read(16, (64,) * 4, 0) == pytest.approx(0.2e-3)
+        assert held.codes == {"HIGH": 1023, "LOW": 0} and len(held.holds) == 1
         held.read(16, (60, 64, 64, 64), 256)
         held.read(16, (60, 64, 64, 64), 0)
-        assert held.codes == {"HIGH": 256, "LOW": 0} and len(held.holds) == 3
+        assert held.codes == {"HIGH": 256, "LOW": 0} and len(held.holds) == 2
         held.read(16, (60, 64, 64, 64), 512)
-        assert held.codes == {"HIGH": 512, "LOW": 256} and len(held.holds) == 4
+        assert held.codes == {"HIGH": 512, "LOW": 256} and len(held.holds) == 3
     finally:
         held.close()
     heard = (tmp_path / "heard.txt").read_text().splitlines()
     runs = [line.split()[0] for line in heard if line.startswith(("tran", "resume"))]
-    assert runs == ["tran"] + ["resume"] * 10  # two stops a hold, four holds, and a stop past the edge of each change
+    assert runs == ["tran"] + ["resume"] * 7  # two stops a hold, three holds, and a stop past the edge of each change
     assert "alter vmtrim0_6 dc = 0" in heard and "alter vmtrim0_2 dc = 1.8" in heard and "alter vseg8_high dc = 1.8" in heard
+    # only the third hold moves the LOW copy, from code 0 to 256
+    assert [line for line in heard if line.startswith("alter") and "_low " in line] == [f"alter vseg{segment}_low dc = 1.8" for segment in range(1, 5)]
     deck = (tmp_path / "held.sp").read_text()
-    assert "VSEG15_HIGH NSEG15_HIGH 0 1.8" in deck and "VSEG12_LOW NSEG12_LOW 0 1.8" in deck
+    assert "VSEG15_HIGH NSEG15_HIGH 0 1.8" in deck and "VSEG1_LOW NSEG1_LOW 0 0" in deck
+
+
+def test_held_keeps_every_reading_for_later_reads(tmp_path):
+    held = fake_held(tmp_path, GOOD)
+    try:
+        held.read(16, (64,) * 4, 1023)
+        held.read(16, (60, 64, 64, 64), 256)
+        assert len(held.holds) == 2
+        assert held.read(16, (64,) * 4, 1023) == pytest.approx(25.6e-3)
+        assert held.read(16, (64,) * 4, 0) == pytest.approx(0.2e-3)
+        assert held.read(16, (60, 64, 64, 64), 0) == pytest.approx(0.2e-3)
+        assert len(held.holds) == 2
+        held.read(17, (64,) * 4, 1023)
+        assert len(held.holds) == 3
+    finally:
+        held.close()
+
+
+def pairing(codes=None, known=()):
+    held = trim.Held("h.spice", "c.spice", ".")
+    held.codes = codes
+    held.known = {key: 1e-3 for key in known}
+    return held
+
+
+CHORD = (16, (60, 70, 61, 66))
+
+
+@pytest.mark.parametrize("code, codes, known, pair", [
+    # TRIM search: I(0) in the other copy
+    (1023, None, (), {"HIGH": 1023, "LOW": 0}),
+    (1023, {"HIGH": 1023, "LOW": 0}, (), {"HIGH": 1023, "LOW": 0}),
+    # mirror search: the span's other end
+    (256, {"HIGH": 1023, "LOW": 0}, (), {"HIGH": 256, "LOW": 0}),
+    (512, {"HIGH": 256, "LOW": 0}, (), {"HIGH": 512, "LOW": 256}),
+    (768, {"HIGH": 512, "LOW": 256}, (), {"HIGH": 768, "LOW": 512}),
+    (1023, {"HIGH": 768, "LOW": 512}, (), {"HIGH": 1023, "LOW": 768}),
+    # bow reads: the next one not yet read
+    (896, {"HIGH": 1023, "LOW": 768}, ((CHORD, 1023), (CHORD, 768)), {"HIGH": 896, "LOW": 512}),
+    (640, {"HIGH": 256, "LOW": 0}, ((CHORD, 384),), {"HIGH": 640, "LOW": 0}),
+    (640, {"HIGH": 256, "LOW": 0}, (), {"HIGH": 640, "LOW": 384}),
+    # nothing follows: only the LOW copy moves, or neither
+    (128, {"HIGH": 640, "LOW": 384}, (), {"HIGH": 640, "LOW": 128}),
+    (128, {"HIGH": 640, "LOW": 128}, (), {"HIGH": 640, "LOW": 128}),
+    (300, {"HIGH": 1023, "LOW": 768}, (), {"HIGH": 1023, "LOW": 300})])
+def test_pair_gives_the_other_copy_the_next_read(code, codes, known, pair):
+    settings = (16, (64,) * 4) if code == 1023 and codes in (None, {"HIGH": 1023, "LOW": 0}) else CHORD
+    assert pairing(codes, known).pair(settings, code) == pair
+
+
+def test_pair_takes_code_768_after_1023_away_from_the_middle():
+    assert pairing().pair(CHORD, 1023) == {"HIGH": 1023, "LOW": 768}
+    assert pairing().pair((16, (64, 64, 64, 63)), 1023) == {"HIGH": 1023, "LOW": 768}
 
 
 def test_held_caps_the_first_step_after_each_change(tmp_path):
     held = fake_held(tmp_path, GOOD)
     try:
         held.read(16, (64,) * 4, 1023)
-        held.read(16, (64,) * 4, 0)
+        held.read(16, (64,) * 4, 768)
         held.read(16, (60, 64, 64, 64), 256)
     finally:
         held.close()
@@ -309,7 +362,7 @@ def test_held_fails_when_the_edge_is_not_passed(tmp_path):
     try:
         held.read(16, (64,) * 4, 1023)
         with pytest.raises(trim.TrimError, match="not past"):
-            held.read(16, (64,) * 4, 0)
+            held.read(16, (64,) * 4, 768)
     finally:
         held.close()
 
@@ -355,8 +408,33 @@ def test_held_keeps_the_testers_steps_and_codes():
     direct = trim.procedure(read)
     held = ModelHeld(read)
     assert trim.procedure(held.read) == direct
-    assert len(held.holds) <= 6 + 1 + 4 * 8 + len(trim.BOW_CODES)
-    assert len(held.holds) <= len(direct[2]) // 2 + 6
+    assert len(held.holds) <= 6 + 4 * 8 + 5
+
+
+def bowed(read, bow):
+    """read with every mirror bowing up by `bow` LSB at the middle of its range."""
+    def reading(trim_code, mtrims, code):
+        share = min(code, 1022) % 256 / 256
+        return read(trim_code, mtrims, code) + 4 * bow * 25e-6 * share * (1 - share)
+    return reading
+
+
+@pytest.mark.parametrize("offsets, bow", [([0.02, -0.015, 0.005, 0.01], 0), ([-0.01, 0.0, 0.03, -0.02], 1.5)])
+def test_held_takes_i0_in_the_trim_search_and_pairs_the_bow_reads(offsets, bow):
+    held = ModelHeld(bowed(pin_model(offsets), bow))
+    trim_code, _, steps = trim.procedure(held.read)
+    searched = sorted({step[0] for step in steps if step[1] == (64,) * 4 and step[2] == 1023})
+    assert trim_code in searched
+    assert sorted(hold[0] for hold in held.holds[:len(searched)]) == searched
+    assert all(hold[2] == {"HIGH": 1023, "LOW": 0} for hold in held.holds[:len(searched)])
+    assert held.holds[len(searched)] == (trim_code, (64,) * 4, {"HIGH": 256, "LOW": 0})
+    chord = steps[-len(trim.BOW_CODES) - 1][1]
+    at_chord = [hold[2] for hold in held.holds if hold[1] == chord]
+    assert at_chord[-5:] == [{"HIGH": 1023, "LOW": 768}, {"HIGH": 896, "LOW": 512}, {"HIGH": 256, "LOW": 0},
+                             {"HIGH": 640, "LOW": 384}, {"HIGH": 640, "LOW": 128}]
+    assert held.holds[-1][1] == steps[-1][1]
+    if steps[-1][1] != chord:
+        assert held.holds[-1][2] == {"HIGH": 1023, "LOW": 768} and held.holds[-2][1] == chord
 
 
 def test_hold_lines_give_each_hold_and_its_larger_move():

@@ -272,7 +272,7 @@ class Held:
     def __init__(self, header, netlist, folder, vdd=SEARCH_VDD, temp=SEARCH_TEMP, program=("ngspice", "-p")):
         self.folder, self.header, self.netlist, self.vdd, self.temp = Path(folder), header, netlist, vdd, temp
         self.program, self.process, self.transcript = list(program), None, None
-        self.settings, self.codes, self.readings = None, None, {}
+        self.settings, self.codes, self.readings, self.known = None, None, {}, {}
         self.holds, self.time, self.count = [], 0.0, 0
 
     # NGSPICE IN PIPE MODE
@@ -365,18 +365,40 @@ class Held:
         self.holds.append((trim, tuple(mtrims), dict(codes), middle, end, time.monotonic() - started))
 
     def read(self, trim, mtrims, code):
-        """The pin current at (TRIM, MTRIMs, code), from the last hold if it held those settings."""
+        """The pin current at (TRIM, MTRIMs, code), from the hold that last read those settings and that code."""
         settings = (trim, tuple(mtrims))
-        copy = next((copy for copy in COPIES if self.codes and self.codes[copy] == code), None)
-        if copy is not None and settings == self.settings:
-            return self.readings[copy]
-        codes = dict(self.codes or {"HIGH": FULL_CODE})
-        if copy is None and code in PARTNER:
-            codes = {"HIGH": code, "LOW": PARTNER[code]}
-        elif copy is None:
-            codes["LOW"] = code
-        self.hold(trim, mtrims, codes)
-        return self.readings[next(copy for copy in COPIES if self.codes[copy] == code)]
+        if (settings, code) not in self.known:
+            self.hold(trim, mtrims, self.pair(settings, code))
+            self.known |= {(settings, self.codes[copy]): self.readings[copy] for copy in COPIES}
+        return self.known[settings, code]
+
+    def pair(self, settings, code):
+        """Codes of both copies for a hold that reads `code`.
+
+        The other copy takes the code that the procedure reads next at the same settings,
+        preferring one not read there yet. Where none is known, the copies keep their
+        codes, or the LOW copy alone moves to `code`."""
+        _, mtrims = settings
+        if code == FULL_CODE and all(mtrim == MIRROR_MIDDLE for mtrim in mtrims):
+            # I(0) follows the TRIM search at the TRIM found, so the TRIM search holds code 0
+            # in its other copy and I(0) needs no hold of its own.
+            following = [0]
+        elif code in PARTNER:
+            following = [PARTNER[code]]
+        elif code in BOW_CODES:
+            following = list(BOW_CODES[BOW_CODES.index(code) + 1:])
+        else:
+            following = []
+        following = [other for other in following if other != code]
+        waiting = [other for other in following if (settings, other) not in self.known]
+        if waiting or following:
+            other = (waiting or following)[0]
+            return {"HIGH": max(code, other), "LOW": min(code, other)}
+        if self.codes is None:
+            return {"HIGH": max(code, FULL_CODE - code), "LOW": min(code, FULL_CODE - code)}
+        if code in self.codes.values():
+            return dict(self.codes)
+        return {"HIGH": self.codes["HIGH"], "LOW": code}
 
     def close(self):
         if self.process is None:
