@@ -194,12 +194,13 @@ def deck(trim, vdd, header, netlist, temp=None, vled=None, mtrims=(MIRROR_MIDDLE
 # pipe mode: the transient is stopped at the middle and end of every hold, and
 # Python alters the level sources for the next trial before it resumes.
 #
-# The deck holds two copies of the core on shared TRIM and MTRIM nets. HIGH sits
-# at the upper code of a mirror's span and LOW at its lower code (768 during the
-# TRIM search, then 0 for I(0)), so one hold gives both reads of a trial at
-# exactly the settings that the tester has for each, and the steps keep the
-# tester's order. Each copy then only sees trim changes within a search. Without
-# mismatch the two copies are the same circuit.
+# The deck holds two copies of the core on shared TRIM and MTRIM nets. During a
+# mirror search HIGH sits at the upper code of the span and LOW at its lower code,
+# so one hold gives both reads of a trial at exactly the settings that the tester
+# has for each. LOW sits at code 0 through the TRIM search, and the bow reads are
+# paired in the same way. Every reading is kept, and a read at settings and a
+# code already held takes that reading, so the steps keep the tester's order
+# with fewer holds. Without mismatch the two copies are the same circuit.
 
 HOLD = 200e-6  # s
 STEP = HOLD / 4  # s, longest time step
