@@ -227,10 +227,12 @@ def test_reading_commands_print_what_parse_reading_reads():
 
 
 # A stand-in for ngspice in pipe mode: it answers echo, stop, tran and resume, and
-# prints each copy's current, here 25.6 mA and 0.2 mA for every hold.
+# prints each copy's current as MODE gives it, here 25.6 mA and 0.2 mA for every
+# hold. In MODE, {high} and {low} rise a little with every alter, so that each hold
+# reads its own values, and EDGE, where given, answers the print past an edge.
 FAKE_NGSPICE = r'''
 import sys
-time, stop = 0.0, 0.0
+time, stop, alters = 0.0, 0.0, 0
 heard = open("heard.txt", "w")
 for line in sys.stdin:
     heard.write(line)
@@ -240,22 +242,27 @@ for line in sys.stdin:
         continue
     if words[0] == "echo":
         print(" ".join(words[1:]), flush=True)
+    elif words[0] == "alter":
+        alters += 1
     elif words[:3] == ["stop", "when", "time"]:
         stop = float(words[4])
     elif words[0] in ("tran", "resume"):
         time = stop + 1e-6
+    elif words == ["print", "hold_time"] and EDGE is not None:
+        print(EDGE.format(time=time), flush=True)
     elif words[0] == "print":
-        print(MODE.format(time=time), flush=True)
+        print(MODE.format(time=time, high=0.0256 + 1e-6 * alters, low=2e-4 + 1e-8 * alters), flush=True)
 '''
 
 
-def fake_held(tmp_path, mode):
+def fake_held(tmp_path, mode, edge=None):
     script = tmp_path / "fake_ngspice.py"
-    script.write_text(f"MODE = {mode!r}\n" + FAKE_NGSPICE)
+    script.write_text(f"MODE = {mode!r}\nEDGE = {edge!r}\n" + FAKE_NGSPICE)
     return trim.Held("h.spice", "c.spice", tmp_path, program=(sys.executable, str(script)))
 
 
 GOOD = "current_high = 2.56e-02\ncurrent_low = 2.0e-04\nhold_time = {time}"
+RISING = "current_high = {high:.10e}\ncurrent_low = {low:.10e}\nhold_time = {time}"
 
 
 def test_held_reads_both_codes_of_a_trial_from_one_hold(tmp_path):
@@ -282,16 +289,19 @@ def test_held_reads_both_codes_of_a_trial_from_one_hold(tmp_path):
 
 
 def test_held_keeps_every_reading_for_later_reads(tmp_path):
-    held = fake_held(tmp_path, GOOD)
+    held = fake_held(tmp_path, RISING)
     try:
         held.read(16, (64,) * 4, 1023)
         held.read(16, (60, 64, 64, 64), 256)
         assert len(held.holds) == 2
-        assert held.read(16, (64,) * 4, 1023) == pytest.approx(25.6e-3)
-        assert held.read(16, (64,) * 4, 0) == pytest.approx(0.2e-3)
-        assert held.read(16, (60, 64, 64, 64), 0) == pytest.approx(0.2e-3)
+        first, second = (hold[4] for hold in held.holds)
+        assert first["LOW"] != second["LOW"] and first["HIGH"] != second["HIGH"]
+        assert held.read(16, (64,) * 4, 0) == first["LOW"]
+        assert held.read(16, (64,) * 4, 1023) == first["HIGH"]
+        assert held.read(16, (60, 64, 64, 64), 0) == second["LOW"]
+        assert held.read(16, (60, 64, 64, 64), 256) == second["HIGH"]
         assert len(held.holds) == 2
-        held.read(17, (64,) * 4, 1023)
+        assert held.read(17, (64,) * 4, 1023) not in (first["HIGH"], second["HIGH"])
         assert len(held.holds) == 3
     finally:
         held.close()
@@ -362,6 +372,17 @@ def test_held_fails_when_the_edge_is_not_passed(tmp_path):
     try:
         held.read(16, (64,) * 4, 1023)
         with pytest.raises(trim.TrimError, match="not past"):
+            held.read(16, (64,) * 4, 768)
+    finally:
+        held.close()
+
+
+@pytest.mark.parametrize("edge", ["", "hold_time = garbled", "hold_time = {time}\nhold_time = {time}", "hold_time = nan"])
+def test_held_fails_on_a_garbled_edge(tmp_path, edge):
+    held = fake_held(tmp_path, GOOD, edge)
+    try:
+        held.read(16, (64,) * 4, 1023)
+        with pytest.raises(trim.TrimError):
             held.read(16, (64,) * 4, 768)
     finally:
         held.close()
