@@ -333,10 +333,23 @@ CHORD = (16, (60, 70, 61, 66))
     # nothing follows: only the LOW copy moves, or neither
     (128, {"HIGH": 640, "LOW": 384}, (), {"HIGH": 640, "LOW": 128}),
     (128, {"HIGH": 640, "LOW": 128}, (), {"HIGH": 640, "LOW": 128}),
+    # a span read from its low end: the copies keep the last trial's codes
+    (0, {"HIGH": 256, "LOW": 0}, (), {"HIGH": 256, "LOW": 0}),
+    (768, {"HIGH": 1023, "LOW": 768}, ((CHORD, 1023),), {"HIGH": 1023, "LOW": 768}),
     (300, {"HIGH": 1023, "LOW": 768}, (), {"HIGH": 1023, "LOW": 300})])
 def test_pair_gives_the_other_copy_the_next_read(code, codes, known, pair):
     settings = (16, (64,) * 4) if code == 1023 and codes in (None, {"HIGH": 1023, "LOW": 0}) else CHORD
     assert pairing(codes, known).pair(settings, code) == pair
+
+
+def test_held_takes_one_hold_a_trial_when_a_span_is_read_from_its_low_end():
+    held = ModelHeld(pin_model([0.0] * 4))
+    held.read(16, (64,) * 4, 1023)
+    for trial in (64, 96, 112, 120):
+        codes = (127, trial, 64, 64)
+        assert held.read(16, codes, 256) < held.read(16, codes, 512)
+    assert len(held.holds) == 1 + 2 + 3
+    assert [hold[2] for hold in held.holds[-4:]] == [{"HIGH": 512, "LOW": 256}] * 4
 
 
 def test_pair_takes_code_768_after_1023_away_from_the_middle():

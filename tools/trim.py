@@ -376,9 +376,12 @@ class Held:
     def pair(self, settings, code):
         """Codes of both copies for a hold that reads `code`.
 
-        The other copy takes the code that the procedure reads next at the same settings,
-        preferring one not read there yet. Where none is known, the copies keep their
-        codes, or the LOW copy alone moves to `code`."""
+        Where a copy already sits at `code`, both copies keep their codes, as they do
+        from one trial of a search to the next. Otherwise the other copy takes the code
+        that the procedure reads next at the same settings, preferring one not read
+        there yet, and where none is known it keeps its code."""
+        if self.codes and code in self.codes.values():
+            return dict(self.codes)
         _, mtrims = settings
         if code == FULL_CODE and all(mtrim == MIRROR_MIDDLE for mtrim in mtrims):
             # I(0) follows the TRIM search at the TRIM found, so the TRIM search holds code 0
@@ -387,18 +390,15 @@ class Held:
         elif code in PARTNER:
             following = [PARTNER[code]]
         elif code in BOW_CODES:
-            following = list(BOW_CODES[BOW_CODES.index(code) + 1:])
+            following = [other for other in BOW_CODES[BOW_CODES.index(code) + 1:] if other != code]
         else:
             following = []
-        following = [other for other in following if other != code]
         waiting = [other for other in following if (settings, other) not in self.known]
         if waiting or following:
             other = (waiting or following)[0]
             return {"HIGH": max(code, other), "LOW": min(code, other)}
         if self.codes is None:
             return {"HIGH": max(code, FULL_CODE - code), "LOW": min(code, FULL_CODE - code)}
-        if code in self.codes.values():
-            return dict(self.codes)
         return {"HIGH": self.codes["HIGH"], "LOW": code}
 
     def close(self):
