@@ -336,7 +336,8 @@ CHORD = (16, (60, 70, 61, 66))
     # a span read from its low end: the copies keep the last trial's codes
     (0, {"HIGH": 256, "LOW": 0}, (), {"HIGH": 256, "LOW": 0}),
     (768, {"HIGH": 1023, "LOW": 768}, ((CHORD, 1023),), {"HIGH": 1023, "LOW": 768}),
-    (300, {"HIGH": 1023, "LOW": 768}, (), {"HIGH": 1023, "LOW": 300})])
+    (300, {"HIGH": 1023, "LOW": 768}, (), {"HIGH": 1023, "LOW": 300}),
+    (300, None, (), {"HIGH": 300, "LOW": 0})])
 def test_pair_gives_the_other_copy_the_next_read(code, codes, known, pair):
     settings = (16, (64,) * 4) if code == 1023 and codes in (None, {"HIGH": 1023, "LOW": 0}) else CHORD
     assert pairing(codes, known).pair(settings, code) == pair

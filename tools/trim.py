@@ -396,10 +396,11 @@ class Held:
         waiting = [other for other in following if (settings, other) not in self.known]
         if waiting or following:
             other = (waiting or following)[0]
-            return {"HIGH": max(code, other), "LOW": min(code, other)}
-        if self.codes is None:
-            return {"HIGH": max(code, FULL_CODE - code), "LOW": min(code, FULL_CODE - code)}
-        return {"HIGH": self.codes["HIGH"], "LOW": code}
+        elif self.codes is None:
+            other = 0
+        else:
+            return {"HIGH": self.codes["HIGH"], "LOW": code}
+        return {"HIGH": max(code, other), "LOW": min(code, other)}
 
     def close(self):
         if self.process is None:
