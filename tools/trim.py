@@ -169,7 +169,7 @@ def deck(trim, vdd, header, netlist, temp=None, vled=None, mtrims=(MIRROR_MIDDLE
     lines = [f"* bretrim trim step, TRIM = {trim}, MTRIM = {' '.join(map(str, mtrims))}", f'.include "{header}"']
     if temp is not None:
         lines.append(f".temp {temp}")
-    lines += [f'.include "{ROOT}/spice/bretrim.sp"', f'.include "{netlist}"',
+    lines += [f'.include "{ROOT}/spice/bretrim.sp"', f'.include "{netlist}"', ".option klu",
               f"VDD VDD 0 {vdd}", "IREF IREF 0 16u", "RREF IREF 0 20meg"]
     for bit in range(BITS):
         lines += [f"VT{bit} NT{bit} 0 {vdd if trim >> bit & 1 else 0}", f"RT{bit} NT{bit} TRIM{bit} 1k"]
@@ -194,15 +194,17 @@ def deck(trim, vdd, header, netlist, temp=None, vled=None, mtrims=(MIRROR_MIDDLE
 # pipe mode: the transient is stopped at the middle and end of every hold, and
 # Python alters the level sources for the next trial before it resumes.
 #
-# The deck holds two copies of the core on shared TRIM and MTRIM nets. HIGH sits
-# at the upper code of a mirror's span and LOW at its lower code (768 during the
-# TRIM search, then 0 for I(0)), so one hold gives both reads of a trial at
-# exactly the settings that the tester has for each, and the steps keep the
-# tester's order. Each copy then only sees trim changes within a search. Without
-# mismatch the two copies are the same circuit.
+# The deck holds two copies of the core on shared TRIM and MTRIM nets. During a
+# mirror search HIGH sits at the upper code of the span and LOW at its lower code,
+# so one hold gives both reads of a trial at exactly the settings that the tester
+# has for each. LOW sits at code 0 through the TRIM search, and the bow reads are
+# paired in the same way. Every reading is kept, and a read at settings and a
+# code already held takes that reading, so the steps keep the tester's order
+# with fewer holds. Without mismatch the two copies are the same circuit.
 
 HOLD = 200e-6  # s
 STEP = HOLD / 4  # s, longest time step
+EDGE = 10e-9  # s, first step after a change
 MOST_HOLDS = 200
 OPTIONS = "klu trtol=100"  # only a hold's settled end is read, so the path to it may be coarse
 SETTLED = 1e-4  # share of a reading that it may still move over the second half of its hold
@@ -271,7 +273,7 @@ class Held:
     def __init__(self, header, netlist, folder, vdd=SEARCH_VDD, temp=SEARCH_TEMP, program=("ngspice", "-p")):
         self.folder, self.header, self.netlist, self.vdd, self.temp = Path(folder), header, netlist, vdd, temp
         self.program, self.process, self.transcript = list(program), None, None
-        self.settings, self.codes, self.readings = None, None, {}
+        self.settings, self.codes, self.readings, self.known = None, None, {}, {}
         self.holds, self.time, self.count = [], 0.0, 0
 
     # NGSPICE IN PIPE MODE
@@ -328,6 +330,16 @@ class Held:
         currents, self.time = parse_reading(text, until, self.folder / "held.log")
         return currents
 
+    def run_past_edge(self):
+        """Run on just past EDGE after a change, reading only the time reached."""
+        until = self.time + EDGE
+        text = self.command("delete all", f"stop when time > {until:.9g}", "resume", "let hold_time = time[length(time) - 1]",
+                            "print hold_time")
+        reached = ngspice.printed(text, "hold_time", self.folder / "held.log")
+        if not reached > until:
+            raise TrimError(f"the transient stopped at {reached:g} s in {self.folder / 'held.log'}, not past {until:g} s")
+        self.time = reached
+
     # HOLDS
 
     def hold(self, trim, mtrims, codes):
@@ -337,10 +349,16 @@ class Held:
         wanted = levels(trim, mtrims, codes, self.vdd)
         if self.process is None:
             self.start(trim, mtrims, codes)
-        else:
-            self.command(*alterations(levels(*self.settings, self.codes, self.vdd), wanted))
-        self.settings, self.codes = (trim, tuple(mtrims)), dict(codes)
         begin, started = self.time, time.monotonic()
+        if len(self.holds):
+            self.command(*alterations(levels(*self.settings, self.codes, self.vdd), wanted))
+            # A stop EDGE after the change caps the first step at EDGE. Without it the
+            # step that the last hold ended on is tried first, and Newton spends some
+            # 400 iterations on it and its cuts before a step of a few ns is taken.
+            # A stop 1 ns after the change did not cap the step, so EDGE stays well
+            # above ngspice's least breakpoint spacing of 5e-5 STEP.
+            self.run_past_edge()
+        self.settings, self.codes = (trim, tuple(mtrims)), dict(codes)
         middle = self.run_to(begin + HOLD / 2)
         end = self.run_to(begin + HOLD)
         number = len(self.holds) + 1
@@ -348,18 +366,41 @@ class Held:
         self.holds.append((trim, tuple(mtrims), dict(codes), middle, end, time.monotonic() - started))
 
     def read(self, trim, mtrims, code):
-        """The pin current at (TRIM, MTRIMs, code), from the last hold if it held those settings."""
+        """The pin current at (TRIM, MTRIMs, code), from the hold that last read those settings and that code."""
         settings = (trim, tuple(mtrims))
-        copy = next((copy for copy in COPIES if self.codes and self.codes[copy] == code), None)
-        if copy is not None and settings == self.settings:
-            return self.readings[copy]
-        codes = dict(self.codes or {"HIGH": FULL_CODE})
-        if copy is None and code in PARTNER:
-            codes = {"HIGH": code, "LOW": PARTNER[code]}
-        elif copy is None:
-            codes["LOW"] = code
-        self.hold(trim, mtrims, codes)
-        return self.readings[next(copy for copy in COPIES if self.codes[copy] == code)]
+        if (settings, code) not in self.known:
+            self.hold(trim, mtrims, self.pair(settings, code))
+            self.known |= {(settings, self.codes[copy]): self.readings[copy] for copy in COPIES}
+        return self.known[settings, code]
+
+    def pair(self, settings, code):
+        """Codes of both copies for a hold that reads `code`.
+
+        Where a copy already sits at `code`, both copies keep their codes, as they do
+        from one trial of a search to the next. Otherwise the other copy takes the code
+        that the procedure reads next at the same settings, preferring one not read
+        there yet, and where none is known it keeps its code."""
+        if self.codes and code in self.codes.values():
+            return dict(self.codes)
+        _, mtrims = settings
+        if code == FULL_CODE and all(mtrim == MIRROR_MIDDLE for mtrim in mtrims):
+            # I(0) follows the TRIM search at the TRIM found, so the TRIM search holds code 0
+            # in its other copy and I(0) needs no hold of its own.
+            following = [0]
+        elif code in PARTNER:
+            following = [PARTNER[code]]
+        elif code in BOW_CODES:
+            following = [other for other in BOW_CODES[BOW_CODES.index(code) + 1:] if other != code]
+        else:
+            following = []
+        waiting = [other for other in following if (settings, other) not in self.known]
+        if waiting or following:
+            other = (waiting or following)[0]
+        elif self.codes is None:
+            other = 0
+        else:
+            return {"HIGH": self.codes["HIGH"], "LOW": code}
+        return {"HIGH": max(code, other), "LOW": min(code, other)}
 
     def close(self):
         if self.process is None:
@@ -440,6 +481,16 @@ def step_lines(steps, target=TARGET):
     return lines
 
 
+def hold_lines(holds):
+    """One line a hold: its settings, its seconds and the larger of the two copies' moves over its second half."""
+    lines = []
+    for number, (trim, mtrims, codes, middle, end, seconds) in enumerate(holds, 1):
+        moved = max(abs(end[copy] - middle[copy]) / max(abs(end[copy]), 1e-9) for copy in COPIES)
+        lines.append(f"hold {number:3d}: TRIM {trim:2d}, MTRIM {' '.join(f'{mtrim:3d}' for mtrim in mtrims)}, "
+                     f"HIGH {codes['HIGH']:4d}, LOW {codes['LOW']:4d}, {seconds:6.1f} s, moved {moved:.1e}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--process", default="tt", help="process corner when run outside sign-off")
@@ -473,6 +524,7 @@ def main(argv=None):
             trimmed = held.read(code, mtrims, FULL_CODE)
         finally:
             held.close()
+            (folder / "holds.txt").write_text("".join(line + "\n" for line in hold_lines(held.holds)))
         full = run(deck(code, vdd, header, netlist, temp=temp, vled=vled, mtrims=mtrims), folder, "corner")
         lines = step_lines(steps)
     except TrimError as error:
