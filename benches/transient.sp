@@ -3,7 +3,13 @@ transient: the whole macro with its gate-level decoder, settling and full scale
 .include ../build/bretrim_decoder.sp
 .include ../tests/cases/led_model.sp
 .param vdd=1.8 vled=3.6
-.option klu
+* The standard cells' inner nodes hold less charge than ngspice's default
+* tolerance, so a step can cross a clock edge and leave a flop in its old state.
+* With the default, one mismatch draw at ff with high R and C loaded part of the
+* code one clock late at every rise, and 1e-15 loads it at the first edge. The
+* default also read core power at ff_hot 0.2 % low, because it resolves less of
+* the supply current at the clock edges.
+.option klu chgtol=1e-15
 
 * TIMELINE
 * The clock rises at every multiple of 100 ns and CODE moves 50 ns before the
@@ -76,9 +82,10 @@ XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 .control
 set numdgt=10
-* Steps of up to 2 ns keep every rise within 0.2 ns and the overshoot within
-* 0.05 points of a run with 0.5 ns steps, at 40 % of its cost.
-tran 0.2n $&stop 0 2n
+* Steps of up to 1.5 ns moved no settle time by more than 0.3 ns and no figure
+* in % by more than 0.02 points from a run with steps of up to 1 ns without KLU,
+* at tt, ss_cold and ff_hot, in about half its time.
+tran 0.2n $&stop 0 1.5n
 let led_current = -i(vled)
 let idd = -i(vdd)
 let junction = @d.xled.dj[id]
