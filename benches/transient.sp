@@ -3,14 +3,22 @@ transient: the whole macro with its gate-level decoder, settling and full scale
 .include ../build/bretrim_decoder.sp
 .include ../tests/cases/led_model.sp
 .param vdd=1.8 vled=3.6
+* The standard cells' inner nodes hold less charge than ngspice's default
+* tolerance, so a step can cross a clock edge and leave a flop in its old state.
+* With the default, one mismatch draw at ff with high R and C loaded part of the
+* code one clock late at every rise, and 1e-15 loads it at the first edge. The
+* default also read core power at ff_hot 0.2 % low, because it resolves less of
+* the supply current at the clock edges.
+.option klu chgtol=1e-15
 
 * TIMELINE
 * The clock rises at every multiple of 100 ns and CODE moves 50 ns before the
 * edge that loads it. Each step is timed from that edge: a rise from rest, a
 * fall, a rise long after the fall, rises one and two clocks after a fall, and
-* a last fall, then full scale.
-.param rise_a=500n fall_a=900n rise_b=1300n fall_b=1700n rise_c=1800n
-.param fall_c=2200n rise_d=2400n fall_d=2800n full=3200n stop=3600n
+* a last fall, then full scale. The operating point is already the rest at
+* code 0, so the first rise is loaded by the first edge after reset.
+.param rise_a=200n fall_a=600n rise_b=1000n fall_b=1400n rise_c=1500n
+.param fall_c=1900n rise_d=2100n fall_d=2500n full=2900n stop=3300n
 .csparam rise_a={rise_a} fall_a={fall_a} rise_b={rise_b} fall_b={fall_b} rise_c={rise_c}
 .csparam fall_c={fall_c} rise_d={rise_d} fall_d={fall_d} full={full} stop={stop}
 
@@ -74,7 +82,10 @@ XDUT VDD 0 IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 .control
 set numdgt=10
-tran 0.2n $&stop 0 1n
+* Steps of up to 1.5 ns moved no settle time by more than 0.3 ns and no figure
+* in % by more than 0.02 points from a run with steps of up to 1 ns without KLU,
+* at tt, ss_cold and ff_hot, in about half its time.
+tran 0.2n $&stop 0 1.5n
 let led_current = -i(vled)
 let idd = -i(vdd)
 let junction = @d.xled.dj[id]
