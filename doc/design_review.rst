@@ -261,8 +261,10 @@ M1's gate offset by 4.4 mV. No limit was eased.
        The model bench takes both block sets in one run, and one set where
        the corner is the trim point. Under sign-off the stability bench runs
        one job, because six runs side by side at three corners outgrew 23 GiB.
-       Not met: the rows took 2674 s and the whole run 3934 s on a machine
-       that runs the benches 2 to 3.5 times longer than the developers' one.
-       The standby bench is not built yet.
+       The dnl, compliance, model, transient, trim and wiring decks take KLU
+       and longer steps where only settled ends are read, and the trim
+       procedure pairs its reads in fewer holds. Met: the sign-off run of
+       0f6fec3 took 971 s on 8 cores, of which the rows took 586 s and the
+       planted faults 331 s. The standby bench is not built yet.
      - the run time of `.ci/run` in the README; bench run times in
        doc/failures.md

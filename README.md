@@ -31,10 +31,10 @@ The datasheet (doc/datasheet.md) gives the pins, operating conditions, timing,
 the production trim steps and the main curves.
 
 The table comes from the sign-off run of `.ci/run` in a clean clone of commit
-a141754 on 2026-12-24, which ended in SIGNOFF PASS for the macro and for the
-drawn array, with signoff/pending empty. The run took 2445 s (40.8 minutes) on
-8 cores with 23 GiB, over the 30 minutes that it aims at (see "Bench run times"
-in doc/failures.md). The unit array was simulated from its layout's extraction
+0f6fec3 on 2026-12-24, which ended in SIGNOFF PASS for the macro and for the
+drawn array, with signoff/pending empty. The run took 971 s (16.2 minutes) on
+8 cores with 23 GiB, within the 30 minutes that it may take (see "Bench run
+times" in doc/failures.md). The unit array was simulated from its layout's extraction
 (capacitance only), and every other block from its SPICE schematic, at tt,
 ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C), with ten fixed-seed
 mismatch samples a corner for dnl and handoff_step and ten at tt for the
@@ -49,7 +49,7 @@ model's INL.
 | settle_rise | at most 200 ns | 117.2 ns | ff_hot | met | extracted array |
 | settle_fall | at most 200 ns | 71.3 ns | ff_hot | met | extracted array |
 | core_power | at most 4.5 mW | 3.04 mW | tt | met | extracted array |
-| function_typical | -4 to 4 % | 2.09 % | tt | met | extracted array |
+| function_typical | -4 to 4 % | 2.10 % | tt | met | extracted array |
 | function_corners | -10 to 10 % | 3.32 % | ss_cold | met | extracted array |
 | stability | at least 45 deg | 52.2 deg | ss_cold, input loop of mirror 0 at code 1023 | met | extracted array |
 | model_agree_255 | at most 1 % | 0.314 % | ss_cold | met | model against extracted array |
@@ -65,7 +65,7 @@ model's INL.
 | function_wiring (own) | at most 0 misrouted | 0 | tt | met | extracted array |
 | settle_rise_one_clock (own) | at most 200 ns | 115.0 ns | ff_hot | met | extracted array |
 | settle_rise_two_clocks (own) | at most 200 ns | 117.2 ns | ff_hot | met | extracted array |
-| rise_overshoot (own) | at most 10 % | 6.13 % | ss_cold | met | extracted array |
+| rise_overshoot (own) | at most 10 % | 6.14 % | ss_cold | met | extracted array |
 | segment_error (own, array alone) | at most 0.25 LSB | 0.192 LSB | tt, sample 4 | met | extracted array |
 
 "Extracted array" means the array from its layout and the other blocks from
@@ -114,7 +114,7 @@ the pending list (signoff/pending).
 
 Sign-off keeps as many simulations going as the machine has cores, and each
 run of the whole core holds 2 to 3.3 GB. On 8 cores `.ci/run` needs about 22 GB
-of memory, and it took 66 minutes on the machine of the run above.
+of memory, and it took 16.2 minutes on the machine of the run above.
 
 Other targets, run outside CI:
 

@@ -70,14 +70,14 @@ from the sign-off run named under the electrical characteristics.
 |---|---|
 | Latency | one rising edge of CLK |
 | CLK to switch-row controls | 2.5 ns at the slow corner (routed decoder, 162 cells, 72 um square) |
-| Settling, code 0 to 255 | 112 ns typical, 118 ns worst (ff_hot); the specification allows 200 ns |
-| Settling, code 255 to 0 | 53 ns typical, 73 ns worst (ff_hot); the specification allows 200 ns |
-| Overshoot on a rise | 4.9 % of the step typical, 6.1 % worst (ss_cold), LED junction current |
+| Settling, code 0 to 255 | 111 ns typical, 117 ns worst (ff_hot); the specification allows 200 ns |
+| Settling, code 255 to 0 | 52 ns typical, 71 ns worst (ff_hot); the specification allows 200 ns |
+| Overshoot on a rise | 4.8 % of the step typical, 6.1 % worst (ss_cold), LED junction current |
 
 ## Electrical characteristics
 
 The figures come from the sign-off run of `.ci/run` on a clean clone of commit
-a141754 (SIGNOFF PASS, 2445 s on 8 cores). Corners
+0f6fec3 (SIGNOFF PASS, 971 s on 8 cores). Corners
 are tt (1.8 V, 27 C, LED supply 3.6 V), ss_cold (ss, 1.62 V, -20 C, resistors
 and capacitors high, 3.0 V) and ff_hot (ff, 1.98 V, 85 C, low, 4.2 V). The unit
 array was simulated from its layout's extraction (capacitance only) and the
@@ -96,7 +96,7 @@ model benches. Mismatch rows use ten fixed-seed samples a corner, except INL
 | Settling, 0 to 255 one and two clocks after a fall | as above | at most 200 ns | 108 and 111 ns | 115 and 117 ns | ff_hot | transistors, extracted array |
 | Overshoot, 0 to 255 | LED junction current over its settled level | at most 10 % (own limit) | 4.8 % | 6.1 % | ss_cold | transistors, extracted array |
 | Core power | code 1023, CLK running | at most 4.5 mW at tt | 3.04 mW | | tt | transistors, extracted array |
-| Full scale, default trim | code 1023 through the decoder, LED model | ± 4 % at tt, ± 10 % at every corner | 2.09 % | 3.32 % | ss_cold | transistors, extracted array |
+| Full scale, default trim | code 1023 through the decoder, LED model | ± 4 % at tt, ± 10 % at every corner | 2.10 % | 3.32 % | ss_cold | transistors, extracted array |
 | Phase margin | every loop, least and greatest current | at least 45 deg | 57.6 deg | 52.2 deg | ss_cold | transistors, extracted array |
 | Model agreement, code 255 | TRIM 16, 0 and 31 with MTRIM 64, MTRIM 0 and 127 with TRIM 16, pin at 1.5 V | at most 1 % | 0.29 % | 0.31 % | ss_cold | model against transistors |
 | Model agreement, code 1023 | as above | at most 1 % | 0.28 % | 0.30 % | ff_hot | model against transistors |

@@ -758,40 +758,110 @@ step, two or three MTRIM steps that the offset trim turns into a bow.
 
 ## Bench run times
 
+The sign-off run of a141754 took 2445 s, over the 1800 s that the whole of
+`.ci/run` may take on 8 cores. The rows took 1324 s and the five planted faults
+1042 s. The rows were bound by the total CPU time of their runs more than by any
+one run, and the fault phase by the planted sign slip, whose trim bench took 715
+and 743 s at ss_cold and ff_hot.
+
+Each bench was made cheaper without moving what it reads:
+
+- dnl and the model's block and core decks: Gear integration, KLU and trtol=100,
+  because only the settled end of each hold is read. A dnl sample at tt took 52
+  s alone in place of 85 s, with the 37 currents within 4e-8 LSB of the run
+  before. The model's block tables at tt took 33 s in place of 37 s and the core
+  comparison 28.5 s in place of 55 s, with the tables within 1e-8 and the
+  agreement at ss_cold unchanged (0.314 % and 0.304 %).
+- compliance: the first operating point is now the sweep's own start, and the
+  cascode gate figures are read from the sweep's first and last holds in place
+  of two more operating points. 56 s in place of 89 s alone at tt, with every
+  figure the same to nine digits. The boost-inputs fault still reads 106 %.
+- transient: KLU, steps of up to 1.5 ns, `.option chgtol=1e-15`, and the first
+  rise 300 ns earlier, because the operating point is already the rest at code
+  0. At tt it took 218 s under a load of about 5 in place of 459 s, with every
+  settle time within 0.3 ns, every percentage within 0.015 points and the
+  settled levels within 0.01 %. Core power at ff_hot reads 0.24 % higher than
+  before, and a run with 0.5 ns steps and chgtol 1e-16 reads within 0.02 % of
+  the new figure, so the old one was the less exact. Steps of 2 ns saved only 8
+  % more and moved the ss_cold overshoot by 0.02 points, so they were not kept.
+  Without the charge tolerance, sample 1 at the crossing ff_hot_high_rc
+  (`signoff sim crossings/bretrim.toml transient --corner ff_hot_high_rc
+  --samples 2`) loads 1.3 mA of code 255 one clock late, because a step across
+  the clock edge leaves a decoder flop unloaded. With it every rise of the three
+  runs loads at its first edge.
+- trim: a stop 10 ns after each change of the level sources caps the first step of
+  the next hold. Without it the step that ended the last hold is tried first,
+  and Newton spends about 400 iterations on it and its cuts. A 1 us cap took 300
+  to 500 iterations against 130 to 140. The second copy now sits at code 0
+  during the TRIM search, every hold's readings are kept for later reads, and
+  the bow reads are paired, so the procedure takes 35 holds at tt in place of
+  42. The codes and every figure are the same as before at tt, ss_cold and
+  ff_hot (within 2e-6 % of full scale). Beside other simulations (load 1 to 5)
+  it took 98 to 131 s a corner in place of 220 to 283 s, and the sign slip fault
+  101 to 131 s. `.option bypass=1` was tried and dropped, because the first hold
+  then failed its settling check.
+- wiring: KLU, a 10 ns step limit, chgtol 1e-15, and each window read as a
+  time-weighted mean. 125 s in place of 302 s, each beside two or three other
+  simulations, with misrouted 0 of 304 and no read moved by more than 0.095
+  units. With the default charge tolerance the LSEL4_1 flop flipped at a falling
+  clock edge in code 511, and IN1 read 13 units under plan. A 2 ns step limit
+  moved no read by more than 0.08 units, and chgtol 1e-16 none by more than 0.02
+  units.
+
+The times above are from `signoff sim` runs of one bench at one corner while
+other simulations shared the machine. The whole run below is the one that
+counts.
+
 Span of each run's files in the sign-off run of `.ci/run` on a clean clone of
-commit a141754 (2026-12-24, 8 cores, 23 GiB, sign-off's eight simulations at
-once, one thread each), with the array extracted. For dnl and the model's
-samples the time is the slowest sample, and the start is when sign-off began
-the first run of that bench, in seconds from the start of the rows.
+commit 0f6fec3 (2026-12-24, 8 cores, 23 GiB), with the array extracted. For dnl
+and the model's samples the time is the slowest sample, and the start is when
+sign-off began the first run of that bench, in seconds from the start of the
+rows.
 
 | Bench | Starts | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dnl (10 samples a corner) | 0 | 103 s | 116 s | 109 s |
-| trim (whole procedure, held) | 306 | 306 s | 396 s | 368 s |
-| compliance | 394 | 93 s | 107 s | 78 s |
-| transient | 401 | 652 s | 708 s | 683 s |
-| stability (one job) | 487 | 137 s | 144 s | 143 s |
-| model, without mismatch | 624 | 139 s | 215 s | 163 s |
-| model (10 samples at tt) | 754 | 79 s | not run | not run |
-| flow (no corner) | 897 | 102 s | | |
-| wiring (three parts) | 935 | 386 s | not run | not run |
+| dnl (10 samples a corner) | 0 | 53 s | 59 s | 43 s |
+| trim (whole procedure, held) | 158 | 123 s | 144 s | 121 s |
+| compliance | 188 | 48 s | 54 s | 45 s |
+| transient | 192 | 233 s | 266 s | 242 s |
+| stability (one job) | 235 | 95 s | 108 s | 94 s |
+| model, without mismatch | 305 | 70 s | 133 s | 98 s |
+| model (10 samples at tt) | 351 | 50 s | not run | not run |
+| flow (no corner) | 463 | 60 s | | |
+| wiring (three parts) | 463 | 120 s | not run | not run |
 
-The rows took 1324 s, the five planted faults 1042 s and the whole of `.ci/run`
-2445 s, against 2571 s for the run of fd949f0 on the same machine, where the
-wiring bench ran as one simulation for 771 s, and 3934 s for the run of 7327358
-on another machine of 8 cores. The budget of 1800 s is missed.
+The planted faults started together when the rows ended. Each fault ran at most
+two of its corners at once, tt and ss_cold first:
 
-- Sign-off starts the benches in the order of their rows, so the wiring bench,
-  whose row is an own row, starts last. Run as three parts side by side it
-  now ends with the transients (`signoff sim signoff/bretrim.toml wiring
-  --corner tt` at 3bf7fcf took 284 s and 800 CPU s alone, against 538 s as one
-  simulation at 9b4fe70).
-- The fault phase is now set by the planted sign slip in the MTRIM search. With
-  every MTRIM at 127 a trial's hold takes longer to settle, and the trim bench
-  took 294, 715 and 743 s at tt, ss_cold and ff_hot, the last one started only
-  after the first had finished.
-- The transient runs 652 to 708 s under the load of the rows, against 358 s
-  alone at tt (9b4fe70), and is the longest run of the rows.
+| Fault | Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sign slip in the MTRIM search | trim | 225 s | 131 s | 197 s, from 131 s |
+| LSEL columns swapped | wiring | 134 s | not run | not run |
+| TRIM bus reversed | model | 67 s | 175 s | 181 s, from 67 s |
+| boost inputs swapped | compliance | 40 s | 90 s | 89 s, from 40 s |
+| handoff off by one | logic | 1 s | | |
+
+The rows took 586 s, the faults 331 s, and the whole of `.ci/run` 971 s (16.2
+minutes), with SIGNOFF PASS for the macro and the drawn array. The fault phase
+now ends with the sign slip's ff_hot run, which waits for one of its first two.
+Under sign-off the wiring bench's three parts run beside sign-off's own runs,
+so up to ten simulations share the eight cores while it runs.
+
+## Trim codes on the schematic and on the drawn array
+
+`make trim` finds every MTRIM at 63 at tt, where the sign-off trim bench finds
+66, and full scale after trim reads 25.548 mA against 25.705 mA, both with TRIM
+15. We ran tools/trim.py at 0f6fec3 with the header and the netlist of the
+sign-off run swapped one at a time: sign-off's header with the schematic cells
+found 63, the kit's library with sign-off's cells found 66. The difference is in
+the array's netlist, which holds no resistors. The drawn array has each
+segment's lvt cascode as four fingers of W 4 um (68 devices) where the schematic
+has one device of W 16 um (22 devices), so the two can sit in different model
+bins, and LVS sees the fingers as one device. The cause was not isolated
+further. Both trims bring full scale within 0.5 % of 25.6 mA, and every row is
+judged on the drawn array, so nothing fails. Not changed yet: the schematic
+could draw the cascodes as the layout does, so that `make trim` prints the
+codes that the drawn array needs.
 
 ## Trim resistor on M2's side of the gate line
 
