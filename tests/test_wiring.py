@@ -148,7 +148,8 @@ def test_garbled_meminfo_fails(text):
         wiring.available_memory(text)
 
 
-def test_parts_run_one_after_another_without_memory():
+def widest_run(memory, cores):
+    """Run the parts with a short dummy each, and return how many ran at once at most."""
     import threading
     running, most, lock = [0], [0], threading.Lock()
 
@@ -161,28 +162,18 @@ def test_parts_run_one_after_another_without_memory():
             running[0] -= 1
         return part
 
-    assert wiring.run_parts(run_part, memory=lambda: 0, cores=lambda: 8) == list(range(wiring.PARTS))
-    assert most[0] == 1
-    assert wiring.run_parts(run_part, memory=lambda: 1e12, cores=lambda: 8) == list(range(wiring.PARTS))
-    assert most[0] == wiring.PARTS
+    assert wiring.run_parts(run_part, memory=memory, cores=cores) == list(range(wiring.PARTS))
+    return most[0]
+
+
+def test_parts_run_one_after_another_without_memory():
+    assert widest_run(memory=lambda: 0, cores=lambda: 8) == 1
+    assert widest_run(memory=lambda: 1e12, cores=lambda: 8) == wiring.PARTS
 
 
 @pytest.mark.parametrize("cores", [1, 2])
 def test_parts_run_no_wider_than_the_cores(cores):
-    import threading
-    running, most, lock = [0], [0], threading.Lock()
-
-    def run_part(part):
-        with lock:
-            running[0] += 1
-            most[0] = max(most[0], running[0])
-        threading.Event().wait(0.05)
-        with lock:
-            running[0] -= 1
-        return part
-
-    assert wiring.run_parts(run_part, memory=lambda: 1e12, cores=lambda: cores) == list(range(wiring.PARTS))
-    assert most[0] == cores
+    assert widest_run(memory=lambda: 1e12, cores=lambda: cores) == cores
 
 
 def test_a_failed_part_fails_the_bench():
