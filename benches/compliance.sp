@@ -107,18 +107,35 @@ let held = pin[2,118]
 let sample = vector(117)
 let same = 1 - (sample - 2*floor(sample/2))
 let drift = vecmax(abs(held - midway)*same)/fs_min
+
+* HOLD ENDS
+* The cascode figures are read at the first and last hold ends, so the row is
+* left out as well when those samples do not sit at 0.7 V and 3.6 V.
+let lowest = pin_voltage[2]
+let highest = pin_voltage[118]
+let ends = 1
+if abs(lowest - 0.7) gt 1e-6
+  echo "compliance: the first hold ends at $&lowest V, not 0.7 V"
+  let ends = 0
+end
+if abs(highest - 3.6) gt 1e-6
+  echo "compliance: the last hold ends at $&highest V, not 3.6 V"
+  let ends = 0
+end
+
 if drift lt 1e-5
-  let fs_shift_pct = (fs_max - fs_min)/fs_min*100
-  print fs_max
-  print fs_min
-  print fs_shift_pct
+  if ends eq 1
+    let fs_shift_pct = (fs_max - fs_min)/fs_min*100
+    print fs_max
+    print fs_min
+    print fs_shift_pct
+  end
 else
   echo "compliance: the pin current still moves by $&drift of full scale at the end of a hold"
 end
 
 * CASCODE GATE HEADROOM AT 0.7 V
-let lowest = pin_voltage[2]
-if abs(lowest - 0.7) lt 1e-6
+if ends eq 1
   let headroom = $supply - cascode0[2]
   foreach k 1 2 3
     let other = $supply - cascode{$k}[2]
@@ -128,18 +145,11 @@ if abs(lowest - 0.7) lt 1e-6
   end
   let mc2_gate_headroom_v = headroom
   print mc2_gate_headroom_v
-else
-  echo "compliance: the first hold ends at $&lowest V, not 0.7 V"
-end
 
 * CASCODE SUBSTRATE CURRENT AT 3.6 V
 * Impact ionisation in mirror 0's cascodes, from BSIM4's isub.
-let highest = pin_voltage[118]
-if abs(highest - 3.6) lt 1e-6
   let mc2_isub_ua = substrate[118]*1e6
   print mc2_isub_ua
-else
-  echo "compliance: the last hold ends at $&highest V, not 3.6 V"
 end
 .endc
 .end
