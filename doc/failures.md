@@ -847,6 +847,10 @@ now ends with the sign slip's ff_hot run, which waits for one of its first two.
 Under sign-off the wiring bench's three parts run beside sign-off's own runs,
 so up to ten simulations share the eight cores while it runs.
 
+The run of `.ci/run` on a clean clone of f47f34f, where the compliance row is
+also left out when the sweep's first and last holds do not end at 0.7 V and
+3.6 V, printed the same table and took 919 s (rows 548 s, faults 320 s).
+
 ## Trim codes on the schematic and on the drawn array
 
 `make trim` finds every MTRIM at 63 at tt, where the sign-off trim bench finds
