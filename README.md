@@ -27,8 +27,9 @@ same mirror, so the DAC is monotonic whatever the four mirror ratios are.
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, operating conditions, timing,
-the production trim steps and the main curves.
+The datasheet (doc/datasheet.md) gives the pins, operating conditions (with the
+IREF pin's voltage and the sink that it needs), timing (with the wait after
+VDD is switched on), the production trim steps and the main curves.
 
 The table comes from the sign-off run of `.ci/run` in a clean clone of commit
 0f6fec3 on 2026-12-24, which ended in SIGNOFF PASS for the macro and for the
@@ -68,6 +69,11 @@ model's INL.
 | settle_rise_two_clocks (own) | at most 200 ns | 117.2 ns | ff_hot | met | extracted array |
 | rise_overshoot (own) | at most 10 % | 6.14 % | ss_cold | met | extracted array |
 | segment_error (own, array alone) | at most 0.25 LSB | 0.192 LSB | tt, sample 4 | met | extracted array |
+
+function_typical and function_corners read code 1023 through the decoder into
+the LED model as the mean over 200 to 400 ns after loading from code 0, before
+the pin has settled. Settled, the default trim gives a full scale 1.09 % high at
+tt and 0.83 % at ss_cold (doc/datasheet.md).
 
 "Extracted array" means the array from its layout and the other blocks from
 their schematics. The drawn array is 106.2 um by 337.6 um (35,865 um2) and passes

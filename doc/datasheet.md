@@ -38,7 +38,7 @@ the pin carries about 8 LSB at code 0.
 |---|---|---|
 | VDD | supply | core supply, 1.62 to 1.98 V |
 | VSS | supply | ground, the one substrate tap of the macro |
-| IREF | analog | 16 uA reference, drawn out of the pin by the sensor's bias block |
+| IREF | analog | 16 uA reference, drawn out of the pin by the sensor's bias block. The pin is the gate of the reference PMOS units, at 0.17 to 0.66 V. |
 | TRIM[4:0] | digital in, static | full-scale trim, code 16 nominal |
 | MTRIMk[6:0] (MTRIMk_b, k = 0 to 3) | digital in, static | ratio trim of output mirror k, code 64 nominal; 0.15 mV of offset between M1's and M2's gates a step, -9.7 to +10.0 mV |
 | CODE[9:0] | digital in | current code, changed on the falling edge of CLK |
@@ -55,16 +55,39 @@ the pin carries about 8 LSB at code 0.
 | ILED pin voltage | 0.7 | | 3.6 | V |
 | Temperature | -20 | 27 | 85 | C |
 | IREF | | 16 | | uA |
+| IREF pin voltage, 16 uA drawn | 0.169 (ss_cold) | 0.406 (tt) | 0.658 (ff_hot) | V |
 | CLK frequency | | 10 | | MHz |
+
+IREF is the gate of the reference PMOS units, so the pin sits at VDD less a
+unit's gate voltage. Full scale follows the current that the sink draws, and
+TRIM and MTRIM are found once at 1.8 V and 27 C, so a sink whose current moves
+with the pin voltage moves full scale at the other corners. The sink must keep
+its 16 uA at every pin voltage from 0.17 V up. An NMOS mirror of nfet_01v8
+devices of W 40 um and L 8 um, fed from a 16 uA reference, meets the full-scale
+row. With it in place of the ideal source, the trim procedure found TRIM 16 and
+every MTRIM at 62, and full scale at ss_cold read 3.37 % below 25.6 mA, with the
+pin at 0.176 V. A short-channel mirror of W 4 um and L 4 um fails the row at
+ss_cold. The same procedure with it in place found TRIM 18 and every MTRIM at
+65, and full scale at ss_cold read 12.9 % below.
+
+The pin voltages are operating points of the core at TRIM 16, MTRIM 64 and code
+1023 into the LED model, with an ideal 16 uA source. The two sink figures come
+from the trim bench at ss_cold in a copy whose IREF source was replaced by each
+mirror. All of them were run at a2a66e2 under `signoff sim`, with the array
+extracted, and the copies are not part of the repository.
 
 ## Timing
 
 CODE and RST_N must be stable around the rising edge of CLK. The sensor's core
 changes CODE on the falling edge, 50 ns ahead of the edge that loads it. The
 retiming register drives the switch latches, so the pin current starts to move
-one rising edge after CODE changes, and settles within 1 % of the step in the
-time given in the table below, counted from that rising edge. The figures are
-from the sign-off run named under the electrical characteristics.
+one rising edge after CODE changes. A step from code 0 to 255 or back settles
+within 1 % of the step in the time given in the table below, counted from that
+rising edge. Larger steps settle more slowly, because the array's gate line
+recovers over microseconds after many units switch, and a step from 0 to 1023
+still sits above its settled level 200 to 400 ns after its edge (see Full
+scale, default trim). The figures are from the sign-off run named under the
+electrical characteristics, except the start-up time.
 
 | Parameter | Value |
 |---|---|
@@ -73,6 +96,22 @@ from the sign-off run named under the electrical characteristics.
 | Settling, code 0 to 255 | 111 ns typical, 117 ns worst (ff_hot); the specification allows 200 ns |
 | Settling, code 255 to 0 | 52 ns typical, 71 ns worst (ff_hot); the specification allows 200 ns |
 | Overshoot on a rise | 4.8 % of the step typical, 6.1 % worst (ss_cold), LED junction current |
+| Start-up, VDD at 1.62 V to the pin within 1 % of its current | 16.3 us at ss_cold, RST_N low, IREF drawn by the W 40 um, L 8 um mirror |
+
+The macro has no sleep mode, so the first pulse after VDD is switched on must
+wait for the start-up time. The gate line VBP rises with VDD, and only the
+16 uA reference pulls it down to its level near 0.18 V. In the start-up run the
+pin carries almost nothing for about 5.5 us after VDD reaches 1.62 V. It then
+rises in a burst to 4.6 % above its level, falls back to 58 % of it, and stays
+within 1 % of it from 16.3 us after VDD reached 1.62 V. The pin's current
+settled at 194.0 uA.
+
+The run is a copy of the transient bench at a2a66e2 under `signoff sim` at
+ss_cold, with the array extracted. VDD ramps from 0 to 1.62 V in 1 us from every
+node at 0 V, with RST_N and CODE low, CLK stopped, TRIM 16, MTRIM 64 and the LED
+model on the pin. IREF is drawn by the mirror named under Operating conditions,
+whose 16 uA reference ramps with VDD. The copy is not part of the repository,
+and the other corners were not run.
 
 ## Electrical characteristics
 
@@ -96,7 +135,7 @@ model benches. Mismatch rows use ten fixed-seed samples a corner, except INL
 | Settling, 0 to 255 one and two clocks after a fall | as above | at most 200 ns | 108 and 111 ns | 115 and 117 ns | ff_hot | transistors, extracted array |
 | Overshoot, 0 to 255 | LED junction current over its settled level | at most 10 % (own limit) | 4.8 % | 6.1 % | ss_cold | transistors, extracted array |
 | Core power | code 1023, CLK running | at most 4.5 mW at tt | 3.04 mW | | tt | transistors, extracted array |
-| Full scale, default trim | code 1023 through the decoder, LED model | ± 4 % at tt, ± 10 % at every corner | 2.10 % | 3.32 % | ss_cold | transistors, extracted array |
+| Full scale, default trim | code 1023 through the decoder, LED model, mean over 200 to 400 ns after loading from code 0, before the pin has settled | ± 4 % at tt, ± 10 % at every corner | 2.10 % | 3.32 % | ss_cold | transistors, extracted array |
 | Phase margin | every loop, least and greatest current | at least 45 deg | 57.6 deg | 52.2 deg | ss_cold | transistors, extracted array |
 | Model agreement, code 255 | TRIM 16, 0 and 31 with MTRIM 64, MTRIM 0 and 127 with TRIM 16, pin at 1.5 V | at most 1 % | 0.29 % | 0.31 % | ss_cold | model against transistors |
 | Model agreement, code 1023 | as above | at most 1 % | 0.28 % | 0.30 % | ff_hot | model against transistors |
@@ -107,6 +146,10 @@ model benches. Mismatch rows use ten fixed-seed samples a corner, except INL
 | Decoder routing | routing, antenna and DRC violations | 0 | 0 | | | OpenROAD, sky130hd |
 | Wiring | every source to its planned node, codes 1 to 32 and the segment ends | 0 misrouted | 0 | | tt | transistors, extracted array |
 | Segment spread | fifteen segment currents, array alone | at most 0.25 LSB | | 0.19 LSB | tt, ten samples | extracted array |
+
+Settled, the default trim (TRIM 16, MTRIM 64) gives a full scale 1.09 % high at
+tt, 0.83 % at ss_cold and 1.52 % at ff_hot, from the operating points named under
+Operating conditions.
 
 Without the mirror trim the four output mirrors' ratios spread by 1.3 to 1.7 %
 (one sigma) under mismatch, and a mirror whose ratio is off bends the curve
