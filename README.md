@@ -72,8 +72,8 @@ model's INL.
 
 function_typical and function_corners read code 1023 through the decoder into
 the LED model as the mean over 200 to 400 ns after loading from code 0, before
-the pin has settled. Settled, the default trim gives a full scale 1.09 % high at
-tt and 0.83 % at ss_cold (doc/datasheet.md).
+the pin has settled. The datasheet gives the settled full scale at the default
+trim.
 
 "Extracted array" means the array from its layout and the other blocks from
 their schematics. The drawn array is 106.2 um by 337.6 um (35,865 um2) and passes
