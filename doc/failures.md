@@ -851,6 +851,14 @@ The run of `.ci/run` on a clean clone of f47f34f, where the compliance row is
 also left out when the sweep's first and last holds do not end at 0.7 V and
 3.6 V, printed the same table and took 919 s (rows 548 s, faults 320 s).
 
+The run of `.ci/run` on a clean clone of 639e4f5, where only the documents had
+changed since a2a66e2, printed the same table with SIGNOFF PASS for both
+configurations and took 1630 s (rows 904 s, faults 610 s) on a machine of the
+same kind (8 cores, 23 GiB). Every bench's span was 1.4 to 2.1 times that of the
+table above (transient 342 to 387 s, stability 196 to 205 s, trim 175 to 203 s),
+so on such a machine the run is within its 30 minutes by less than 3 minutes.
+The cause of the slower run was not found.
+
 ## Trim codes on the schematic and on the drawn array
 
 `make trim` finds every MTRIM at 63 at tt, where the sign-off trim bench finds
