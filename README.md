@@ -33,16 +33,17 @@ VDD is switched on), the production trim steps and the main curves.
 
 The table comes from the sign-off run of `.ci/run` in a clean clone of commit
 0f6fec3 on 2026-12-24, which ended in SIGNOFF PASS for the macro and for the
-drawn array, with signoff/pending empty. The run took 971 s (16.2 minutes) on
-8 cores with 23 GiB, within the 30 minutes that it may take (see "Bench run
-times" in doc/failures.md). The run of f47f34f, whose compliance bench also
-checks where its holds end, printed the same table and took 919 s. The run of
-639e4f5, after changes to the documents alone, printed the same table and took
-1630 s on a machine of the same kind, with every bench 1.4 to 2.1 times slower. The unit array was simulated from its layout's extraction
-(capacitance only), and every other block from its SPICE schematic, at tt,
-ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C), with ten fixed-seed
-mismatch samples a corner for dnl and handoff_step and ten at tt for the
-model's INL.
+drawn array, with signoff/pending empty. The run took 971 s (16.2 minutes) on 8
+cores with 23 GiB, within the 30 minutes that it may take (see "Bench run times"
+in doc/failures.md). The run of f47f34f, whose compliance bench also checks
+where its holds end, printed the same table and took 919 s. The run of 639e4f5,
+after changes to the documents alone, printed the same table and took 1630 s on
+a machine of the same kind, with each bench whose span was read 1.4 to 2.3 times
+slower (doc/failures.md). The unit array was simulated from its layout's
+extraction (capacitance only), and every other block from its SPICE schematic,
+at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C), with ten
+fixed-seed mismatch samples a corner for dnl and handoff_step and ten at tt for
+the model's INL.
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|

@@ -62,13 +62,13 @@ IREF is the gate of the reference PMOS units, so the pin sits at VDD less a
 unit's gate voltage. Full scale follows the current that the sink draws, and
 TRIM and MTRIM are found once at 1.8 V and 27 C, so a sink whose current moves
 with the pin voltage moves full scale at the other corners. The sink must keep
-its 16 uA at every pin voltage from 0.17 V up. An NMOS mirror of nfet_01v8
+its 16 uA at every pin voltage from 0.169 V up. An NMOS mirror of nfet_01v8
 devices of W 40 um and L 8 um, fed from a 16 uA reference, meets the full-scale
 row. With it in place of the ideal source, the trim procedure found TRIM 16 and
 every MTRIM at 62, and full scale at ss_cold read 3.37 % below 25.6 mA, with the
-pin at 0.176 V. A short-channel mirror of W 4 um and L 4 um fails the row at
-ss_cold. The same procedure with it in place found TRIM 18 and every MTRIM at
-65, and full scale at ss_cold read 12.9 % below.
+pin at 0.176 V. A mirror of W 4 um and L 4 um fails the row at ss_cold. The same
+procedure with it in place found TRIM 18 and every MTRIM at 65, and full scale
+at ss_cold read 12.9 % below.
 
 The pin voltages are operating points of the core at TRIM 16, MTRIM 64 and code
 1023 into the LED model, with an ideal 16 uA source. The two sink figures come
@@ -83,11 +83,11 @@ changes CODE on the falling edge, 50 ns ahead of the edge that loads it. The
 retiming register drives the switch latches, so the pin current starts to move
 one rising edge after CODE changes. A step from code 0 to 255 or back settles
 within 1 % of the step in the time given in the table below, counted from that
-rising edge. Larger steps settle more slowly, because the array's gate line
-recovers over microseconds after many units switch, and a step from 0 to 1023
-still sits above its settled level 200 to 400 ns after its edge (see Full
-scale, default trim). The figures are from the sign-off run named under the
-electrical characteristics, except the start-up time.
+rising edge. Other steps were not timed, and a step from code 0 to 1023 settles
+more slowly. Over 200 to 400 ns after its edge it still reads 1.0 points of full
+scale above its settled level at tt and 2.5 points at ss_cold (Full scale,
+default trim, against its settled figure). The figures are from the sign-off run
+named under the electrical characteristics, except the start-up time.
 
 | Parameter | Value |
 |---|---|
@@ -96,22 +96,23 @@ electrical characteristics, except the start-up time.
 | Settling, code 0 to 255 | 111 ns typical, 117 ns worst (ff_hot); the specification allows 200 ns |
 | Settling, code 255 to 0 | 52 ns typical, 71 ns worst (ff_hot); the specification allows 200 ns |
 | Overshoot on a rise | 4.8 % of the step typical, 6.1 % worst (ss_cold), LED junction current |
-| Start-up, VDD at 1.62 V to the pin within 1 % of its current | 16.3 us at ss_cold, RST_N low, IREF drawn by the W 40 um, L 8 um mirror |
+| Start-up, VDD at 1.62 V to the pin within 1 % of its code-0 current | 16.3 us at ss_cold, RST_N low, IREF drawn by the W 40 um, L 8 um mirror |
 
 The macro has no sleep mode, so the first pulse after VDD is switched on must
-wait for the start-up time. The gate line VBP rises with VDD, and only the
-16 uA reference pulls it down to its level near 0.18 V. In the start-up run the
-pin carries almost nothing for about 5.5 us after VDD reaches 1.62 V. It then
-rises in a burst to 4.6 % above its level, falls back to 58 % of it, and stays
-within 1 % of it from 16.3 us after VDD reached 1.62 V. The pin's current
-settled at 194.0 uA.
+wait for the start-up time. The reference's gate line VBP comes up with VDD and
+must then fall to about 0.18 V. In the start-up run VBP was at 1.49 V and the
+IREF pin at 1.31 V when VDD reached 1.62 V, and they were at 0.39 V and 0.29 V 4
+us later. The pin carried at most 13 uA (7 % of its level) until 5.5 us after
+VDD reached 1.62 V. It then rose in a burst to 4.6 % above its level, fell back
+to 58 % of it, and stayed within 1 % of it from 16.3 us after VDD reached 1.62
+V. The pin's current settled at 194.0 uA.
 
 The run is a copy of the transient bench at a2a66e2 under `signoff sim` at
-ss_cold, with the array extracted. VDD ramps from 0 to 1.62 V in 1 us from every
-node at 0 V, with RST_N and CODE low, CLK stopped, TRIM 16, MTRIM 64 and the LED
-model on the pin. IREF is drawn by the mirror named under Operating conditions,
-whose 16 uA reference ramps with VDD. The copy is not part of the repository,
-and the other corners were not run.
+ss_cold, with the array extracted. VDD ramps from 0 to 1.62 V in 1 us from the
+operating point with VDD at 0 V, with RST_N and CODE low, CLK stopped, TRIM 16,
+MTRIM 64 and the LED model on the pin. IREF is drawn by the mirror named under
+Operating conditions, whose 16 uA reference ramps with VDD. The copy is not part
+of the repository, and the other corners were not run.
 
 ## Electrical characteristics
 

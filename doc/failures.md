@@ -854,10 +854,13 @@ also left out when the sweep's first and last holds do not end at 0.7 V and
 The run of `.ci/run` on a clean clone of 639e4f5, where only the documents had
 changed since a2a66e2, printed the same table with SIGNOFF PASS for both
 configurations and took 1630 s (rows 904 s, faults 610 s) on a machine of the
-same kind (8 cores, 23 GiB). Every bench's span was 1.4 to 2.1 times that of the
-table above (transient 342 to 387 s, stability 196 to 205 s, trim 175 to 203 s),
-so on such a machine the run is within its 30 minutes by less than 3 minutes.
-The cause of the slower run was not found.
+same kind (8 cores, 23 GiB). The spans read from its files were 1.4 to 2.3
+times those of the table above: transient 342 to 387 s, stability 196 to 205 s,
+trim 175 to 203 s, model without mismatch 124 to 204 s, wiring 206 s, flow 136
+s and the slowest dnl sample at ss_cold 87 s. The spans of compliance and of
+dnl at tt and ff_hot were not read before the run folder was removed. That run
+was within its 30 minutes by 170 s, and the cause of the slower run was not
+found.
 
 ## Trim codes on the schematic and on the drawn array
 
